@@ -1,0 +1,57 @@
+tiltrim mirror ratio and ramp output range
+
+* supply, enable and reference
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 10
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vref vref_src 0 0.3
+Rref vref_src vref 10k
+XCref vref 0 cap_cmim w=36.5u l=36.5u
+
+* closed V2I loop at TC code 0
+Vtc tc_src 0 0
+Rtc tc_src tc 1k
+XOTA vdd 0 top vref pg itail ibn tiltrim_ota
+XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn tiltrim_mirror
+XRNET vdd 0 top tc tc tc tc tiltrim_rnet
+Vnr nr top 0
+CWnr top 0 15f
+CWpg pg 0 10f
+
+* outputs
+* the ramp is held mid swing by a source that measures its current
+Vramp ramp 0 0.15
+XMcmp icmp icmp 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Vios ios 0 0.15
+
+.control
+set num_threads=1
+op
+let inr = i(Vnr)
+let iramp = i(Vramp)
+let err = 100*(inr/(8*iramp) - 1)
+let ir = 1e6*inr
+let ic = 1e9*iramp
+let idd = -1e6*i(Vsup)
+let pg = v(pg)
+echo "ratio_err_pct = $&err"
+echo "ir_ua = $&ir"
+echo "iramp_na = $&ic"
+echo "idd_ua = $&idd"
+echo "pg_v = $&pg"
+
+* ramp current at both ends of its swing
+alter Vramp dc = 0
+op
+let i0 = 1e9*i(Vramp)
+echo "iramp_0v_na = $&i0"
+set izero = $&i0
+alter Vramp dc = 0.35
+op
+let i350 = 1e9*i(Vramp)
+echo "iramp_350mv_na = $&i350"
+let droop = 100*(i350/$izero - 1)
+echo "iramp_droop_pct = $&droop"
+.endc
+.end

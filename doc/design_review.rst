@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with the requirements
+and the plan alone. Each row is a failing case they showed by arithmetic on the
+kit's model files, with the fix now in the design and the bench or run that
+covers it. A second reading of the plan added cases 9 to 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - CLK is high for t_r (about 200 ns) against a 954 ns tester clock, so a
+       SAR that samples CLK directly sees 16 to 26 % of the pulses and trims to
+       the low-C rail.
+     - blocking
+     - A toggle flop on CLK feeds the SAR, which counts both edges of the
+       synchronised toggle. The model's CLK is high for t_r.
+     - Not built yet (SAR and model); listed in ``signoff/pending``.
+   * - 2
+     - With one range bit, RANGE 0 and FC 0 to 1 step 0.401 %, and the reach is
+       1.98:1 against 1.99:1 needed.
+     - blocking
+     - C_u of 50 fF (0.365 %), two range capacitors of 5.8 pF, windows from
+       13.7, 19.5 and 25.3 pF.
+     - ``caparray`` bench, row ``trim_step``, every corner.
+   * - 3
+     - At the fast corner the untrimmed period is about 22 us, so 450 ns of dead
+       time is 2.04 %. A one-shot tied to R C shrinks to 139 ns there, which
+       leaves 0.5 mV on the largest C after reset.
+     - blocking
+     - t_d at most 200 ns, t_r from a cmim charged by an I_R copy to VREF,
+       reset switch with L of at least 0.5 um sized for 23.8 pF.
+     - ``osc`` bench (``dead_pct`` and ``ramp_residual_mv``), ``caparray``
+       bench (``reset_residual_mv``, ``leak_pa``), every corner.
+   * - 4
+     - A one-shot ending at a logic threshold and a plain comparator output
+       move the dead time with VDD. With 60 dB of OTA gain the sum is 1.18 to
+       1.31 %/V.
+     - blocking
+     - One-shot trip at VREF, current-starved comparator output stage, OTA
+       gain of at least 66 dB.
+     - ``supply`` bench, row ``supply_sensitivity``; ``comparator`` bench
+       prints ``dtd_dvdd_ns_per_v`` and ``dtr_dvdd_ns_per_v``; ``ota`` bench.
+   * - 5
+     - The TC pairs sit between 0 and 25 mV, where the PMOS half of each
+       transmission gate is off. Shared sizing gives 120 ohm a switch.
+     - erodes supply margin
+     - The NMOS half alone is sized for 60 ohm at slow and cold. The PMOS half
+       stays minimum size.
+     - ``rnet`` bench (``switch_ohm``), ``supply`` bench.
+   * - 6
+     - A weak-inversion mirror unit of 10 um^2 has 2.1 % ratio sigma, and the
+       error drifts as 1/T, which a 27 and 85 C fit can't see.
+     - erodes drift
+     - Units of about 200 um^2 in moderate inversion (gm/ID 8 to 10). The OTA
+       output range must still cover PG at slow and cold.
+     - ``mirror`` bench, row ``mirror_error`` (5 samples); ``trim`` bench, row
+       ``drift_mismatch``; ``ota`` bench prints the output margin.
+   * - 7
+     - The block diagram drew the 2 pF VREF capacitor in series with RAMP.
+     - minor
+     - The capacitor is a shunt to VSS and RAMP is a separate net.
+     - ``ip/tiltrim.spice``.
+   * - 8
+     - The composite TC2 of about 1.3 ppm/K^2 leaves 0.49 to 0.53 % over -40 to
+       85 C with the best TC1, above the 0.5 % stretch row.
+     - minor (stretch row)
+     - None within this string. The row stays printed with its figure.
+     - ``trim`` bench, row ``drift_stretch``.

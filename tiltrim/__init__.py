@@ -1,0 +1,1 @@
+"""Measurement, simulation and trim code of the tiltrim sleep clock."""

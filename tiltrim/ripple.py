@@ -1,0 +1,35 @@
+"""Frequency shift and period deviation under a 50 mVpp, 1 MHz square supply ripple (command bench)."""
+
+import sys
+
+import numpy as np
+
+from . import clock, oscillator, sim
+
+RIPPLE_VPP = 0.05
+PERIODS = 8
+
+
+def main():
+    vdd = float(sim.setting("VDD"))
+    temp = float(sim.setting("TEMP"))
+    chosen, _ = oscillator.estimated_trim(vdd, temp)
+    print(f"codes: {chosen}")
+    clean = oscillator.run("clean", chosen, vdd, temp, PERIODS, period_us=33.0)["clock"]
+    rippled = oscillator.run("rippled", chosen, vdd, temp, PERIODS, period_us=33.0, ripple_vpp=RIPPLE_VPP)["clock"]
+    deviation = 100 * (rippled.periods / clean.period - 1)
+    print(f"freq_clean_hz = {clean.frequency:.7g}")
+    print(f"freq_ripple_hz = {rippled.frequency:.7g}")
+    print(f"shift_pct = {100 * (rippled.frequency / clean.frequency - 1):.4g}")
+    print(f"period_dev_pct = {abs(clock.worst(deviation)):.4g}")
+    print(f"clean_spread_pct = {abs(clean.spread_pct):.4g}")
+    if np.any(rippled.periods <= 0):
+        raise clock.MeasureError("non-positive period")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, clock.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+"""DC supply sensitivity over 1.08 to 1.32 V at the estimated trim codes (command bench)."""
+
+import sys
+
+from . import clock, oscillator, sim
+
+SUPPLIES = (1.08, 1.2, 1.32)
+
+
+def main():
+    temp = float(sim.setting("TEMP"))
+    chosen, _ = oscillator.estimated_trim(1.2, temp)
+    print(f"codes: {chosen}")
+    frequency = {}
+    for vdd in SUPPLIES:
+        frequency[vdd] = oscillator.run(f"vdd_{vdd:.2f}", chosen, vdd, temp, period_us=33.0)["freq_hz"]
+        print(f"freq_{round(vdd * 100)}_hz = {frequency[vdd]:.7g}")
+    middle = frequency[1.2]
+    slopes = [100 * (frequency[high] - frequency[low]) / (high - low) / middle
+              for low, high in zip(SUPPLIES[:-1], SUPPLIES[1:])]
+    print(f"slope_low_pct_per_v = {slopes[0]:.4g}")
+    print(f"slope_high_pct_per_v = {slopes[1]:.4g}")
+    print(f"sens_pct_per_v = {abs(clock.worst(slopes)):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, clock.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
