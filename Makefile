@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test sim tables sizes trim signoff clean
+.PHONY: all venv test sim tables sizes netlists trim signoff clean
 
 all: test
 
@@ -27,6 +27,11 @@ tables: venv
 
 sizes: tables
 	$(PYTHON) design/size.py
+
+# the two generated netlists
+netlists:
+	python3 ip/tiltrim_rnet.py
+	python3 ip/tiltrim_caparray.py
 
 trim: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) trim --corner $(CORNER)

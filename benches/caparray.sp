@@ -56,7 +56,7 @@ XLK VDD 0 rampl 0 0 0 0 0 0 0 0 0 0 tiltrim_caparray
 VLD rampd 0 0.3
 XLD VDD 0 rampd 0 0 0 0 0 0 0 0 0 0 tiltrim_caparray
 
-.option method=gear reltol=1e-4 abstol=1e-14
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
 .control
 set num_threads=1

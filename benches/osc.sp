@@ -1,14 +1,14 @@
 tiltrim oscillator at the nominal codes
 .include ip/tiltrim.spice
 .include benches/pins.inc
-.param vsupply={vdd} tc=0 range=0 fc=102 ten=1u
-VDD vdd_src 0 {vsupply}
+.param vsupply={vdd} tc=0 range=0 fc=102 ten=2u
+VDD vdd_src 0 pwl(0 0 {tramp} {vsupply})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 klu
 save v(clk) v(xdut.ramp) v(vref) i(vdd)
-tran 20n 330u 0 500n
+tran 20n 330u 0 500n uic
 write osc.raw v(clk) v(xdut.ramp) v(vref) i(vdd)
 .endc
 .end

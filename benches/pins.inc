@@ -1,5 +1,10 @@
 * tiltrim pin drivers and loads
-* A deck sets vsupply, tc, range, fc and ten, and drives vdd_src.
+* A deck sets vsupply, tc, range, fc and ten, and drives vdd_src with a ramp
+* of tramp from zero.
+
+* Runs start unpowered (uic), so VDD and the code inputs rise together over
+* tramp. A step from zero stalls the first time point.
+.param tramp=1u
 
 * supply and reference
 RVDD vdd_src vdd 10
@@ -25,31 +30,31 @@ RREF vref_src vref 10k
 * digital inputs through 1 kohm, 1 ns edges
 VEN en_src 0 pulse(0 {vsupply} {ten} 1n 1n 1 2)
 REN en_src en 1k
-VTC0 tc0_src 0 {vsupply*tc0}
+VTC0 tc0_src 0 pwl(0 0 {tramp} {vsupply*tc0})
 RTC0 tc0_src tc0 1k
-VTC1 tc1_src 0 {vsupply*tc1}
+VTC1 tc1_src 0 pwl(0 0 {tramp} {vsupply*tc1})
 RTC1 tc1_src tc1 1k
-VTC2 tc2_src 0 {vsupply*tc2}
+VTC2 tc2_src 0 pwl(0 0 {tramp} {vsupply*tc2})
 RTC2 tc2_src tc2 1k
-VTC3 tc3_src 0 {vsupply*tc3}
+VTC3 tc3_src 0 pwl(0 0 {tramp} {vsupply*tc3})
 RTC3 tc3_src tc3 1k
-VRANGE0 range0_src 0 {vsupply*range0}
+VRANGE0 range0_src 0 pwl(0 0 {tramp} {vsupply*range0})
 RRANGE0 range0_src range0 1k
-VRANGE1 range1_src 0 {vsupply*range1}
+VRANGE1 range1_src 0 pwl(0 0 {tramp} {vsupply*range1})
 RRANGE1 range1_src range1 1k
-VFC0 fc0_src 0 {vsupply*fc0}
+VFC0 fc0_src 0 pwl(0 0 {tramp} {vsupply*fc0})
 RFC0 fc0_src fc0 1k
-VFC1 fc1_src 0 {vsupply*fc1}
+VFC1 fc1_src 0 pwl(0 0 {tramp} {vsupply*fc1})
 RFC1 fc1_src fc1 1k
-VFC2 fc2_src 0 {vsupply*fc2}
+VFC2 fc2_src 0 pwl(0 0 {tramp} {vsupply*fc2})
 RFC2 fc2_src fc2 1k
-VFC3 fc3_src 0 {vsupply*fc3}
+VFC3 fc3_src 0 pwl(0 0 {tramp} {vsupply*fc3})
 RFC3 fc3_src fc3 1k
-VFC4 fc4_src 0 {vsupply*fc4}
+VFC4 fc4_src 0 pwl(0 0 {tramp} {vsupply*fc4})
 RFC4 fc4_src fc4 1k
-VFC5 fc5_src 0 {vsupply*fc5}
+VFC5 fc5_src 0 pwl(0 0 {tramp} {vsupply*fc5})
 RFC5 fc5_src fc5 1k
-VFC6 fc6_src 0 {vsupply*fc6}
+VFC6 fc6_src 0 pwl(0 0 {tramp} {vsupply*fc6})
 RFC6 fc6_src fc6 1k
 
 * the oscillator and its clock load

@@ -2,13 +2,13 @@ tiltrim start-up from enable to the first valid clock edge
 .include ip/tiltrim.spice
 .include benches/pins.inc
 .param vsupply={vdd} tc=0 range=0 fc=102 ten=5u
-VDD vdd_src 0 {vsupply}
+VDD vdd_src 0 pwl(0 0 {tramp} {vsupply})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 klu
 save v(clk)
-tran 20n 300u 0 500n
+tran 20n 300u 0 500n uic
 write startup.raw v(clk)
 .endc
 .end

@@ -56,8 +56,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac phugf find loopph at=ugf
   let pm = 180 + phugf
   let ugfk = ugf/1000
-  echo "code $code pm_deg = $&pm"
-  echo "code $code ugf_khz = $&ugfk"
+  echo "tc_word = $code"
+  echo "pm_deg = $&pm"
+  echo "ugf_khz = $&ugfk"
 end
 .endc
 .end

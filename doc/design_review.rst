@@ -36,7 +36,9 @@ covers it. A second reading of the plan added cases 9 to 13.
        leaves 0.5 mV on the largest C after reset.
      - blocking
      - t_d at most 200 ns, t_r from a cmim charged by an I_R copy to VREF,
-       reset switch with L of at least 0.5 um sized for 23.8 pF.
+       reset switch sized for 23.8 pF. The plan's L of at least 0.5 um was
+       dropped, because in this kit the 0.5 um switch leaks 45 nA at the fast
+       corner against 1.2 nA for 0.13 um (see ``doc/failures.md``).
      - ``osc`` bench (``dead_pct`` and ``ramp_residual_mv``), ``caparray``
        bench (``reset_residual_mv``, ``leak_pa``), every corner.
    * - 4
@@ -74,3 +76,43 @@ covers it. A second reading of the plan added cases 9 to 13.
      - minor (stretch row)
      - None within this string. The row stays printed with its figure.
      - ``trim`` bench, row ``drift_stretch``.
+   * - 9
+     - The TC code covers dies whose rsil and rhigh move together. A die with
+       typical rsil and rhigh 25 % low has TC1 near +340 ppm/K at code 0, and
+       the end of the code range still leaves about +124 ppm/K, or 1.16 %
+       drift at 85 C. No corner holds such a die.
+     - blocking (drift)
+     - Still open. Coarse TC range bits, sized for rsil and rhigh moving
+       independently, and trim runs at those crossings.
+     - Listed in ``signoff/pending`` (``tc_range``).
+   * - 10
+     - Dead time and supply rows taken at nominal codes flatter the slow
+       corner, where trim shortens the period by a quarter.
+     - blocking (dead_time, supply_sensitivity)
+     - The ``supply`` and ``ripple`` benches run at codes estimated from a
+       run at nominal codes. The ``osc`` bench reads the dead time against the
+       shorter of the measured and the 32.768 kHz period, so the slow corner
+       is judged at the trimmed period and the fast corner at its own.
+     - ``osc``, ``supply`` and ``ripple`` benches, every corner.
+   * - 11
+     - The sign-off simulates only the schematic, so a wiring error or
+       parasitics in the drawn core would pass trimmed_freq and drift.
+     - blocking (trimmed_freq, drift)
+     - Not built yet. The core gets a configuration of kind analog, and the
+       trim bench moves to its extracted netlist.
+     - Listed in ``signoff/pending`` (``layout_core``).
+   * - 12
+     - A model anchored to the 27 C transistor frequency scales a wrong
+       block parameter away, so the agreement row reads near zero.
+     - blocking (model_agreement)
+     - Not built yet. ``trim.model_err_pct`` must come from the model with
+       block-run parameters only, and the anchored copy serves the code
+       search alone.
+     - Listed in ``signoff/pending`` (``tiltrim:spec:model_agreement``).
+   * - 13
+     - With no script of the project's own for LU.b and the wide-line spaces,
+       a deck that omits either rule lets a latch-up risk ship.
+     - blocking (release)
+     - Not built yet. A short script measures both rules on the drawn GDS
+       beside the kit's deck.
+     - Listed in ``signoff/pending`` (``layout_rule_script``).

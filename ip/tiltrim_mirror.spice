@@ -25,9 +25,15 @@ XMC8 NR VCAS np8 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10
 XMR nr1 PG VDD VDD sg13_lv_pmos w=5.5u l=50u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u
 XMRC RAMP VCAS nr1 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* comparator and one-shot currents, one unit each
+* comparator current, two units
+* One unit left t_d at 405 ns at ss, -40 C, 1.08 V, and the dead time at 2.1 %
+* of the trimmed period; two bring it to 280 ns.
 XMI1 ni1 PG VDD VDD sg13_lv_pmos w=5.5u l=50u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u
 XMI1C ICMP VCAS ni1 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMI3 ni3 PG VDD VDD sg13_lv_pmos w=5.5u l=50u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u
+XMI3C ICMP VCAS ni3 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* one-shot current, one unit
 XMI2 ni2 PG VDD VDD sg13_lv_pmos w=5.5u l=50u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u
 XMI2C IOS VCAS ni2 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 

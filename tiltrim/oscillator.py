@@ -6,7 +6,7 @@ SETTLE_US = 40.0
 LONGEST_PERIOD_US = 42.0
 
 
-def stop_us(period_us, periods, enable_us=1.0):
+def stop_us(period_us, periods, enable_us=2.0):
     """Long enough for start-up, the discarded edges and the periods asked for."""
     return enable_us + SETTLE_US + (measure.SKIP_EDGES + periods + 0.5) * period_us
 

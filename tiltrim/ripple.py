@@ -1,6 +1,5 @@
 """Frequency shift and period deviation under a 50 mVpp, 1 MHz square supply ripple (command bench)."""
 
-import sys
 
 import numpy as np
 
@@ -28,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, clock.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command(main)

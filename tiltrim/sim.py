@@ -8,14 +8,23 @@ drivers come from the project.
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import raw
+from . import clock, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TSTEP = "20n"
 TMAX = "500n"
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
+
+# solver settings tried in turn when a transient stalls
+# A stall at a comparator trip comes back at the same trip on every rerun, and
+# a different solver or a tighter voltage tolerance takes the same circuit past
+# it. Each setting is exact to well below the figures we read.
+SOLVERS = ("klu", "klu trtol=1", "trtol=1 vntol=1e-7")
+STALL = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
@@ -54,10 +63,12 @@ def header(temp):
 
 
 def supply_source(vdd, ripple_vpp=0.0):
+    """VDD ramps up over tramp; the 1 MHz square ripple with 1 ns edges rides on it from then on."""
     if ripple_vpp:
-        low, high = vdd - ripple_vpp / 2, vdd + ripple_vpp / 2
-        return f"VDD vdd_src 0 pulse({low:.6g} {high:.6g} 0 1n 1n 499n 1u)"
-    return f"VDD vdd_src 0 {vdd:.6g}"
+        low = vdd - ripple_vpp / 2
+        return "\n".join([f"VDD vdd_src vdd_ripple pwl(0 0 {{tramp}} {low:.6g})",
+                          f"VRIPPLE vdd_ripple 0 pulse(0 {ripple_vpp:.6g} {{tramp}} 1n 1n 499n 1u)"])
+    return f"VDD vdd_src 0 pwl(0 0 {{tramp}} {vdd:.6g})"
 
 
 def deck(title, body, control):
@@ -77,7 +88,7 @@ def run(name, text):
     return log
 
 
-def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, enable_us=1.0):
+def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, enable_us=2.0):
     """A transient of the whole oscillator; returns the raw plot."""
     body = "\n".join([
         header(temp),
@@ -88,11 +99,28 @@ def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, enable_us=1.0):
         supply_source(vdd, ripple_vpp),
     ])
     signals = "v(clk) v(xdut.ramp) v(vref) i(vdd)"
-    control = "\n".join([
-        "option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16",
-        f"save {signals}",
-        f"tran {TSTEP} {stop_us}u 0 {TMAX}",
-        f"write {name}.raw {signals}",
-    ])
-    run(name, deck(f"tiltrim {name}", body, control))
-    return raw.read(folder() / f"{name}.raw")
+    for attempt, solver in enumerate(SOLVERS):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        control = "\n".join([
+            f"option {OPTIONS} {solver}",
+            f"save {signals}",
+            f"tran {TSTEP} {stop_us}u 0 {TMAX} uic",
+            f"write {label}.raw {signals}",
+        ])
+        try:
+            run(label, deck(f"tiltrim {name}", body, control))
+        except SimulationError as error:
+            if not STALL.search(str(error)) or attempt == len(SOLVERS) - 1:
+                raise
+            print(f"{label}: stalled with option {solver}, rerun with {SOLVERS[attempt + 1]}", file=sys.stderr)
+            continue
+        return raw.read(folder() / f"{label}.raw")
+
+
+def command(main):
+    """Run a command bench; a failed simulation or measurement exits with status 1."""
+    try:
+        main()
+    except (SimulationError, clock.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

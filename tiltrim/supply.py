@@ -1,6 +1,5 @@
 """DC supply sensitivity over 1.08 to 1.32 V at the estimated trim codes (command bench)."""
 
-import sys
 
 from . import clock, oscillator, sim
 
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, clock.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command(main)

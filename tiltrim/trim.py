@@ -7,7 +7,6 @@ check the result at -40, 0, 27, 55 and 85 C.
 
 import math
 import re
-import sys
 
 import numpy as np
 
@@ -155,8 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, clock.MeasureError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command(main)

@@ -1,3 +1,93 @@
 # Design failures
 
-Each entry is a failure met in simulation, with its cause and the fix.
+Each entry is a failure met in simulation, with its cause and the fix. Runs are
+schematic runs unless they say otherwise.
+
+## Oscillator transient stalls at node vdd
+
+The first whole-oscillator transients stopped with "timestep too small,
+trouble with node vdd" at the first comparator edge. The benches feed VDD
+through 10 ohm, and the only capacitance left on the supply node was junction
+capacitance, so each logic edge moved VDD by tens of millivolts in picoseconds.
+We added a 5 pF cmim decoupling capacitor from VDD to VSS in the top level
+(`XCDEC` in `ip/tiltrim.spice`). It is part of the macro, and the comparator
+bench carries the same capacitor because it loads the comparator as the top
+level does.
+
+## Period spread from solver tolerances
+
+With ngspice's default absolute tolerances the period of the same deck moved
+by about 0.1 % between solver settings, which is a third of the trimmed
+frequency limit. The 187 nA ramp current and its 19 pF capacitor need charge
+and current tolerances far below the defaults. Every oscillator run now uses
+gear integration with `reltol=1e-4 abstol=1e-14 chgtol=1e-16` (benches `osc`,
+`startup` and the command benches through `tiltrim/sim.py`). The capacitor
+array bench uses the same options, because its leakage run stalled at the fast
+corner on a floating bottom plate without them.
+
+## Reset switch leakage at the fast corner
+
+The plan asked for a reset switch with L of at least 0.5 um, to keep its
+leakage on RAMP below 118 pA at ff, 85 C. In this kit the longer device leaks
+more, not less. At the fast corner the `caparray` bench read 45 nA settled for
+W 6 um, L 0.5 um against 1.2 nA for W 1.5 um, L 0.13 um, both sized for the
+same reset at slow and cold. Two 0.13 um devices in series read 0.9 nA, so the
+stack gains little. We keep the single 0.13 um switch. The remaining 1.2 nA is
+0.6 % of the ramp current at ff, 85 C, ten times the leakage share of the drift
+budget, and stays listed in `signoff/pending` until the source of the leakage
+is split out and reduced.
+
+## Comparator bench stalls and empty figures
+
+The comparator bench stalled with "timestep too small" on VDD or inner nodes
+in four of five mismatch samples, and left `td_ns` empty in others. It had
+two instances, each left unbiased while the other was measured, so latches
+and bias nodes floated and the operating point failed. Mismatch is also drawn
+per instance, so the offset copy never had the delay copy's offset. With a
+negative offset the ramp never crossed VREF, so a delay taken from that
+crossing found nothing. One instance now gives every figure: it resets its own
+ramp in the loop runs and follows a slow source in the offset sweep, which a
+breakpoint ends at the trip. The bias currents flow from time zero, the supply
+steps use `alterparam` and `reset`, and t_d is taken from the ramp crossing
+the comparator's own trip level. All 15 runs (three corners, five samples)
+then finished cleanly.
+
+## Dead time over 2 % at the slow corner
+
+At ss, -40 C, 1.08 V with wcs passives the `osc` bench read t_d 405 ns and t_r
+331 ns, 2.41 % of the trimmed period. The comparator ran on one mirror unit
+(about 150 nA there), and the one-shot plate of 8 x 8 um made t_r track the
+untrimmed R C, which is a third longer than the trimmed period at that corner.
+The comparator now takes two mirror units on ICMP and the one-shot plate is
+6 x 6 um. The same bench then read t_d 279 ns, t_r 203 ns and 1.58 % at slow,
+and 1.02 % at tt, for 0.5 uA more supply current at tt.
+
+## Operating point fails at the slow corner
+
+After the one-shot plate changed, the `osc` deck at the slow corner stopped
+before time zero: gmin stepping met a singular matrix in the resistor string,
+source stepping failed, and so did the transient operating point. The likely
+cause is that with EN low most of the core carries no current, so its nodes
+are held only by leakage. It was not traced further.
+Every oscillator transient now starts from a cold, unpowered state (`uic`)
+with VDD applied at time zero and EN rising 1 us later, which is also the
+power-up the macro sees. The same deck then ran in 29 s of CPU.
+
+## Transient stalls at a comparator trip
+
+With the cold start in place, about one oscillator run in five at -40 and 0 C
+still stopped with "timestep too small, trouble with node vdd", always at the
+same trip of the same deck and with no fast edge anywhere yet. Tighter or
+looser tolerances, `gmin`, `rshunt`, `cshunt`, a shorter maximum step and
+trapezoidal integration each failed on at least one of the failing decks. The
+KLU solver ran all three failing decks, and on a deck that ran with both solvers the
+frequencies agreed within 1e-7. Every oscillator transient now uses KLU.
+KLU still stalled in two of six trim runs at the slow corner, in cold checks,
+and in two of five comparator samples at the slow corner. A tighter
+truncation-error tolerance (`trtol=1`, default 7) took both comparator
+samples through, with KLU and without it, and gave the same delay, width and
+offset as the tighter voltage tolerance to 0.1 ns and 0.1 uV. The comparator
+bench now uses KLU with `trtol=1`. The command benches rerun a stalled
+transient with KLU and `trtol=1`, then with the default solver, `trtol=1` and
+a 0.1 uV voltage tolerance, and fail if all three stall. Each rerun is logged
+beside the first attempt.
