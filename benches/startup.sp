@@ -6,7 +6,7 @@ VDD vdd_src 0 pwl(0 0 {tramp} {vsupply})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 klu
+option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 klu
 save v(clk)
 tran 20n 300u 0 500n uic
 write startup.raw v(clk)

@@ -34,7 +34,7 @@ def test_first_solver_that_runs_is_used(bench, monkeypatch):
     decks = script(monkeypatch, ["Timestep too small", None, None])
     plot = sim.oscillator("probe", sim.Codes(), 1.2, 27.0, 100)
     assert [name for name, _ in decks] == ["probe", "probe_retry1"]
-    assert "klu trtol=1" in decks[1][1]
+    assert "option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1\n" in decks[1][1]
     assert plot["path"].name == "probe_retry1.raw"
 
 

@@ -23,7 +23,7 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
 # A stall at a comparator trip comes back at the same trip on every rerun, and
 # a different solver or a tighter voltage tolerance takes the same circuit past
 # it. Each setting is exact to well below the figures we read.
-SOLVERS = ("klu", "klu trtol=1", "trtol=1 vntol=1e-7")
+SOLVERS = ("klu trtol=1", "trtol=1", "klu vntol=1e-7")
 STALL = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)

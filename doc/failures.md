@@ -86,8 +86,10 @@ KLU still stalled in two of six trim runs at the slow corner, in cold checks,
 and in two of five comparator samples at the slow corner. A tighter
 truncation-error tolerance (`trtol=1`, default 7) took both comparator
 samples through, with KLU and without it, and gave the same delay, width and
-offset as the tighter voltage tolerance to 0.1 ns and 0.1 uV. The comparator
-bench now uses KLU with `trtol=1`. The command benches rerun a stalled
-transient with KLU and `trtol=1`, then with the default solver, `trtol=1` and
-a 0.1 uV voltage tolerance, and fail if all three stall. Each rerun is logged
-beside the first attempt.
+offset as the tighter voltage tolerance to 0.1 ns and 0.1 uV. It also took
+the trim check that had stalled with KLU, with KLU and a tighter voltage
+tolerance, and with the default solver and that tolerance. Every oscillator
+transient and the comparator bench now use KLU with `trtol=1`. The command
+benches rerun a stalled transient with the default solver and `trtol=1`, then
+with KLU and a 0.1 uV voltage tolerance, and fail if all three stall. Each
+rerun is logged beside the first attempt.
