@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test sim tables sizes netlists trim signoff clean
+.PHONY: all venv test sim drift tables sizes netlists trim signoff clean
 
 all: test
 
@@ -21,6 +21,10 @@ test: venv
 sim: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) osc --corner $(CORNER)
 	$(PYTHON) -m tiltrim.plot build/signoff/tiltrim.sim.osc/spec/osc/$(CORNER)/osc.raw doc/osc_$(CORNER).png
+
+# drift plot from the trim logs of the last whole sign-off
+drift: venv
+	$(PYTHON) doc/drift.py build/signoff/tiltrim/spec/trim doc/drift.png
 
 tables: venv
 	$(PYTHON) design/tables.py

@@ -49,14 +49,16 @@ covers it. A second reading of the plan added cases 9 to 13.
      - One-shot trip at VREF, current-starved comparator output stage, OTA
        gain of at least 66 dB.
      - ``supply`` bench, row ``supply_sensitivity``; ``comparator`` bench
-       prints ``dtd_dvdd_ns_per_v`` and ``dtr_dvdd_ns_per_v``; ``ota`` bench.
+       prints ``dtd_dvdd_ns_per_v`` and ``dtr_dvdd_ns_per_v``; ``ota`` bench,
+       which carries no row and is run by hand.
    * - 5
      - The TC pairs sit between 0 and 25 mV, where the PMOS half of each
        transmission gate is off. Shared sizing gives 120 ohm a switch.
      - erodes supply margin
      - The NMOS half alone is sized for 60 ohm at slow and cold. The PMOS half
        stays minimum size.
-     - ``rnet`` bench (``switch_ohm``), ``supply`` bench.
+     - ``rnet`` bench (``switch_ohm``), run by hand at every corner;
+       ``supply`` bench.
    * - 6
      - A weak-inversion mirror unit of 10 um^2 has 2.1 % ratio sigma, and the
        error drifts as 1/T, which a 27 and 85 C fit can't see.
@@ -64,7 +66,8 @@ covers it. A second reading of the plan added cases 9 to 13.
      - Units of about 200 um^2 in moderate inversion (gm/ID 8 to 10). The OTA
        output range must still cover PG at slow and cold.
      - ``mirror`` bench, row ``mirror_error`` (5 samples); ``trim`` bench, row
-       ``drift_mismatch``; ``ota`` bench prints the output margin.
+       ``drift_mismatch``; ``ota`` bench, run by hand, prints the output
+       margin.
    * - 7
      - The block diagram drew the 2 pF VREF capacitor in series with RAMP.
      - minor

@@ -29,13 +29,81 @@ and VREF cancels to first order. A one-shot makes CLK a pulse of width t_r.
 
 ## Results
 
-Figures come from the schematic (transistors, kit resistors and capacitors,
-junction areas and estimated wire loads), not from a drawn layout, which does
-not exist yet. Each names the run that made it.
+The circuit is simulated as a schematic (transistors, kit resistors and
+capacitors, junction areas and estimated wire loads). No layout is drawn yet.
 
-RESULTS_TABLE
+Every figure below comes from the schematic, from the `signoff run
+signoff/tiltrim.toml` that `.ci/run` made on commit 173f998 in a clean clone,
+and is the worst value of its row at each corner (over the five mismatch
+samples for the `_mismatch` rows and the two stretch rows without a limit).
+`doc/results.py` prints the table from that run's
+`build/signoff/tiltrim/spec/values.csv`. A row is measured only where the
+specification asks, so "no figure" at slow or fast means that the row holds
+at typical only or runs its samples at typical. The last six rows have no
+figure yet, because the model, the SAR and its flow are not built, and stand
+in `signoff/pending`.
 
-The rows that are still open are listed in `signoff/pending`, which CI prints.
+| Row | Bench | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|---|
+| freq_typical | osc | at least 31784.96, at most 33751.04 | 32687 | no figure | no figure | Hz |
+| trimmed_freq | trim | at least -0.3, at most 0.3 | 0.01463 | 0.09069 | -0.001589 | % |
+| trimmed_freq_mismatch | trim | at least -0.3, at most 0.3 | 0.1045 | no figure | no figure | % |
+| drift | trim | at most 1.0 | 0.7079 | 0.5537 | 0.7475 | % |
+| drift_mismatch | trim | at most 1.0 | 0.8427 | no figure | no figure | % |
+| drift_stretch | trim | at most 0.5 (stretch) | 0.7079 | 0.5537 | 0.7475 | % |
+| supply_sensitivity | supply | at most 1.0 | 0.1285 | 0.1918 | 0.3079 | %/V |
+| ripple_shift | ripple | at least -0.3, at most 0.3 | -0.001497 | -0.003667 | -0.01191 | % |
+| ripple_period | ripple | at most 0.5 (stretch) | 0.01518 | 0.009461 | 0.07983 | % |
+| supply_current | osc | at most 4.5 | 3.4264 | no figure | no figure | uA |
+| dead_time | osc | at most 2.0 | 1.0219 | 1.581 | 0.84038 | % |
+| trim_step | caparray | at most 0.4 | 0.36348 | 0.36344 | 0.36358 | % |
+| v2i_phase_margin | v2i | at least 50 | 72.922 | 67.775 | 76.123 | deg |
+| startup | startup | at most 100 | 32.481 | 41.428 | 25.6 | us |
+| comparator_offset | comparator | none (stretch) | -3.0124 | no figure | no figure | mV |
+| mirror_error | mirror | none (stretch) | -0.13501 | no figure | no figure | % |
+| model_agreement | trim | at most 0.3 | no figure | no figure | no figure | % |
+| logic_bench | logic | at most 0 | no figure | no figure | no figure |  |
+| logic_reset | logic | at most 0 | no figure | no figure | no figure |  |
+| flow_routing | flow | at most 0 | no figure | no figure | no figure |  |
+| flow_setup | flow | at least 0 | no figure | no figure | no figure | ns |
+| flow_hold | flow | at least 0 | no figure | no figure | no figure | ns |
+
+The trim chose TC 0, RANGE 00, FC 101 at typical, TC -6, RANGE 00, FC 10 at
+slow and TC +7, RANGE 11, FC 17 at fast. The slow corner sits ten codes above
+the bottom of the array, and the fast corner needs the last TC code, because
+the untrimmed frequency falls by 392 ppm/K there against 86 ppm/K at typical.
+The drift curves bow down at both ends of the range, as the TC2 of the string
+does, and a linear TC code can't remove that, so the 0.5 % stretch row is not
+met.
+
+![Drift after trim against temperature](doc/drift.png)
+
+Drift after trim at the five check temperatures, from the trim bench of the
+same CI run (schematic), drawn by `doc/drift.py`. The dotted lines are the
+five mismatch samples at typical.
+
+![RAMP, VREF and CLK at typical](doc/osc_tt.png)
+
+RAMP and CLK at typical and the nominal codes, from `make sim` (the `osc`
+bench through `signoff sim` at tt, schematic).
+
+The `ota` and `rnet` benches carry no row, so `signoff run` skips them. Run
+with `signoff sim signoff/tiltrim.toml ota --corner slow` on this circuit,
+they give an OTA gain of 96.8, 95.7 and 86.3 dB and a TC switch of 40.8, 48.9
+and 41.2 ohm at tt, slow and fast.
+
+## Blocks
+
+| Block | Contents |
+|---|---|
+| `tiltrim_ota` | PMOS-input folded-cascode OTA with gain-boosted NMOS cascodes, 200 nA tail, drives the pass gate PG |
+| `tiltrim_mirror` | cascode PMOS mirror on PG: 8 pass units into the string, 1 ramp unit, 2 units for the comparator bias and 1 for the one-shot; cascode bias, enable and start-up |
+| `tiltrim_rnet` | 200 kohm string of rsil and rhigh with four binary TC pairs; each switch conducts through a 16 um NMOS |
+| `tiltrim_caparray` | 13.7 pF base, two 5.8 pF range capacitors, 7-bit binary array of 50 fF units, NMOS reset switch |
+| `tiltrim_comparator` | ramp comparator with a current-starved output stage, one-shot that charges a 55 fF cmim from a mirror unit to VREF, arming and pulse latches, CLK and RST drivers |
+
+The top level adds a 2 pF shunt capacitor on VREF and a 5 pF decoupling
+capacitor on VDD, both cmim.
 
 ## Ports
 
@@ -65,7 +133,8 @@ Two commands do all the set-up:
     make test    # unit tests of the measurement and trim code
 
 `make sim CORNER=slow` runs another corner. `make signoff` runs the whole
-sign-off, as CI does with `.ci/run`. `make tables` sweeps the sg13_lv gm/ID,
+sign-off, as CI does with `.ci/run`, and `make drift` redraws the drift plot
+from its trim logs. `make tables` sweeps the sg13_lv gm/ID,
 gm/gds, current density and delay tables, and `make sizes` turns the budgets
 into device sizes from them. `make netlists` rewrites the two generated
 netlists, `ip/tiltrim_rnet.spice` and `ip/tiltrim_caparray.spice`, from the
@@ -75,7 +144,7 @@ scripts beside them.
 
 | Path | Contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit per block, and the top level `tiltrim.spice` |
+| `ip/` | one SPICE subcircuit per block and the top level `tiltrim.spice`, hand-written except the string and the capacitor array, which the scripts beside them type out |
 | `benches/` | ngspice testbenches, one per row group |
 | `tiltrim/` | measurement code, the trim procedure and the command benches |
 | `design/` | gm/ID tables and sizing |
@@ -97,4 +166,9 @@ model that will replace the bisection are not built yet.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
 
-CI_TIMES
+On 8 cores the whole of `.ci/run` took 925 s of wall time and 111 minutes
+of CPU time in a clean clone with an empty HOME (commit 173f998). The longest
+bench is `trim`, which runs once per corner and mismatch sample, about 15
+transients each. One oscillator transient of 8 measured periods (367.5 us of
+simulated time, with start-up and two discarded edges) took 56 s of CPU time
+at typical, from `tiltrim.oscillator.run` on one thread.
