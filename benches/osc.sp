@@ -1,8 +1,7 @@
 tiltrim oscillator at the nominal codes
 .include ip/tiltrim.spice
 .include benches/pins.inc
-.param vsupply={vdd} tc=0 range=0 fc=102 ten=2u
-VDD vdd_src 0 pwl(0 0 {tramp} {vsupply})
+.param vsupply={vdd} vripple=0 tc=0 range=0 fc=102 ten=2u
 
 .control
 set num_threads=1

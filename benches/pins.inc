@@ -1,13 +1,16 @@
 * tiltrim pin drivers and loads
-* A deck sets vsupply, tc, range, fc and ten, and drives vdd_src with a ramp
-* of tramp from zero.
+* A deck sets vsupply, vripple, tc, range, fc and ten.
 
 * Runs start unpowered (uic), so VDD and the code inputs rise together over
 * tramp. A step from zero stalls the first time point.
 .param tramp=1u
 
-* supply and reference
+* supply, with a 1 MHz square ripple of vripple peak to peak after the ramp
+VDD vdd_src vdd_ripple pwl(0 0 {tramp} {vsupply - vripple/2})
+VRIPPLE vdd_ripple 0 pulse(0 {vripple} {tramp} 1n 1n 499n 1u)
 RVDD vdd_src vdd 10
+
+* reference
 VREF vref_src 0 0.3
 RREF vref_src vref 10k
 

@@ -1,8 +1,7 @@
 tiltrim start-up from enable to the first valid clock edge
 .include ip/tiltrim.spice
 .include benches/pins.inc
-.param vsupply={vdd} tc=0 range=0 fc=102 ten=5u
-VDD vdd_src 0 pwl(0 0 {tramp} {vsupply})
+.param vsupply={vdd} vripple=0 tc=0 range=0 fc=102 ten=5u
 
 .control
 set num_threads=1

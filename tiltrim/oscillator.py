@@ -6,9 +6,9 @@ SETTLE_US = 40.0
 LONGEST_PERIOD_US = 42.0
 
 
-def stop_us(period_us, periods, enable_us=2.0):
+def stop_us(period_us, periods):
     """Long enough for start-up, the discarded edges and the periods asked for."""
-    return enable_us + SETTLE_US + (measure.SKIP_EDGES + periods + 0.5) * period_us
+    return sim.ENABLE_US + SETTLE_US + (measure.SKIP_EDGES + periods + 0.5) * period_us
 
 
 def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_vpp=0.0):

@@ -1,6 +1,5 @@
 """Frequency shift and period deviation under a 50 mVpp, 1 MHz square supply ripple (command bench)."""
 
-
 import numpy as np
 
 from . import clock, oscillator, sim

@@ -17,6 +17,7 @@ from . import clock, raw
 ROOT = Path(__file__).resolve().parents[1]
 TSTEP = "20n"
 TMAX = "500n"
+ENABLE_US = 2.0
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
 
 # solver settings tried in turn when a transient stalls
@@ -62,15 +63,6 @@ def header(temp):
     return re.sub(r"(?m)^\.temp\b.*$", f".temp {temp}", text)
 
 
-def supply_source(vdd, ripple_vpp=0.0):
-    """VDD ramps up over tramp; the 1 MHz square ripple with 1 ns edges rides on it from then on."""
-    if ripple_vpp:
-        low = vdd - ripple_vpp / 2
-        return "\n".join([f"VDD vdd_src vdd_ripple pwl(0 0 {{tramp}} {low:.6g})",
-                          f"VRIPPLE vdd_ripple 0 pulse(0 {ripple_vpp:.6g} {{tramp}} 1n 1n 499n 1u)"])
-    return f"VDD vdd_src 0 pwl(0 0 {{tramp}} {vdd:.6g})"
-
-
 def deck(title, body, control):
     return "\n".join([title, body, ".control", "set num_threads=1", control, ".endc", ".end", ""])
 
@@ -88,15 +80,15 @@ def run(name, text):
     return log
 
 
-def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, enable_us=2.0):
+def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0):
     """A transient of the whole oscillator; returns the raw plot."""
     body = "\n".join([
         header(temp),
         f".include {setting('NETLIST')}",
         f".include {ROOT}/ip/tiltrim.spice",
         f".include {ROOT}/benches/pins.inc",
-        f".param vsupply={vdd:.6g} tc={codes.tc} range={codes.range} fc={codes.fc} ten={enable_us}u",
-        supply_source(vdd, ripple_vpp),
+        f".param vsupply={vdd:.6g} vripple={ripple_vpp:.6g} tc={codes.tc} range={codes.range} fc={codes.fc}"
+        f" ten={ENABLE_US:g}u",
     ])
     signals = "v(clk) v(xdut.ramp) v(vref) i(vdd)"
     for attempt, solver in enumerate(SOLVERS):

@@ -76,6 +76,32 @@ The drift curves bow down at both ends of the range, as the TC2 of the string
 does, and a linear TC code can't remove that, so the 0.5 % stretch row is not
 met.
 
+The `headroom` bench stops the first ramp 10 mV below VREF, where the
+cascodes have least room, and prints how far each key device sits above its
+saturation voltage. Run by hand with `signoff sim` (schematic), it gives:
+
+| Device | tt | slow | fast |
+|---|---|---|---|
+| mirror pass and ramp units | 66 mV | 45 mV | 95 mV |
+| ramp cascode | 524 mV | 491 mV | 554 mV |
+| OTA folding sink | 90 mV | 189 mV | 0.7 mV |
+| OTA output cascode | 343 mV | 134 mV | 552 mV |
+| OTA PMOS load | 45 mV | 25 mV | 65 mV |
+| comparator tail | 363 mV | 231 mV | 502 mV |
+
+The pass and ramp units sit at the same VDS to within 0.1 mV at every
+corner, so the cascodes hold the 1:8 ratio. The OTA folding sink reaches the
+edge of saturation at the fast corner, where the gain-boost loop holds its
+drain one weak-inversion VGS above ground and that VGS is smallest. The gain
+there is still 86 dB against the 66 dB that the supply budget needs.
+
+In the `osc` deck at the slow corner, run by hand with RST, IOS and VDD
+saved as well (schematic), the RAMP peaks 2 mV above VREF, the reset takes
+it below 0.01 mV well inside the 203 ns pulse, and VDD dips by 3 mV through
+its 10 ohm. The one-shot node overshoots VREF by about 90 mV, because the
+one-shot comparator's own delay (about 45 ns) adds to the charge time, so
+that part of t_r does not scale with R C.
+
 ![Drift after trim against temperature](doc/drift.png)
 
 Drift after trim at the five check temperatures, from the trim bench of the
@@ -87,9 +113,9 @@ five mismatch samples at typical.
 RAMP and CLK at typical and the nominal codes, from `make sim` (the `osc`
 bench through `signoff sim` at tt, schematic).
 
-The `ota` and `rnet` benches carry no row, so `signoff run` skips them. Run
-with `signoff sim signoff/tiltrim.toml ota --corner slow` on this circuit,
-they give an OTA gain of 96.8, 95.7 and 86.3 dB and a TC switch of 40.8, 48.9
+The `ota`, `rnet` and `headroom` benches carry no row, so `signoff run`
+skips them. Run with `signoff sim signoff/tiltrim.toml ota --corner slow` on
+this circuit, they give an OTA gain of 96.8, 95.7 and 86.3 dB and a TC switch of 40.8, 48.9
 and 41.2 ohm at tt, slow and fast.
 
 ## Blocks
