@@ -6,8 +6,12 @@
 .param tramp=1u
 
 * supply, with a 1 MHz square ripple of vripple peak to peak after the ramp
+* Without ripple the pulse gets one long period, because its edges would
+* otherwise force a time point every 0.5 us and cost half as much CPU again.
+.param ripple_width = {vripple > 0 ? 499n : 1}
+.param ripple_period = {vripple > 0 ? 1u : 2}
 VDD vdd_src vdd_ripple pwl(0 0 {tramp} {vsupply - vripple/2})
-VRIPPLE vdd_ripple 0 pulse(0 {vripple} {tramp} 1n 1n 499n 1u)
+VRIPPLE vdd_ripple 0 pulse(0 {vripple} {tramp} 1n 1n {ripple_width} {ripple_period})
 RVDD vdd_src vdd 10
 
 * reference

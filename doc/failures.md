@@ -33,7 +33,7 @@ more, not less. At the fast corner the `caparray` bench read 45 nA settled for
 W 6 um, L 0.5 um against 1.2 nA for W 1.5 um, L 0.13 um, both sized for the
 same reset at slow and cold. Two 0.13 um devices in series read 0.9 nA, so the
 stack gains little. We keep the single 0.13 um switch. The remaining 1.2 nA is
-0.6 % of the ramp current at ff, 85 C, ten times the leakage share of the drift
+0.5 % of the ramp current at ff, 85 C, ten times the leakage share of the drift
 budget, and stays listed in `signoff/pending` until the source of the leakage
 is split out and reduced.
 
