@@ -33,7 +33,7 @@ The circuit is simulated as a schematic (transistors, kit resistors and
 capacitors, junction areas and estimated wire loads). No layout is drawn yet.
 
 Every figure below comes from the schematic, from the `signoff run
-signoff/tiltrim.toml` that `.ci/run` made on commit 173f998 in a clean clone,
+signoff/tiltrim.toml` that `.ci/run` made on commit ce490a5 in a clean clone,
 and is the worst value of its row at each corner (over the five mismatch
 samples for the `_mismatch` rows and the two stretch rows without a limit).
 `doc/results.py` prints the table from that run's
@@ -46,14 +46,14 @@ in `signoff/pending`.
 | Row | Bench | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|---|
 | freq_typical | osc | at least 31784.96, at most 33751.04 | 32687 | no figure | no figure | Hz |
-| trimmed_freq | trim | at least -0.3, at most 0.3 | 0.01463 | 0.09069 | -0.001589 | % |
+| trimmed_freq | trim | at least -0.3, at most 0.3 | 0.01463 | 0.09068 | -0.001584 | % |
 | trimmed_freq_mismatch | trim | at least -0.3, at most 0.3 | 0.1045 | no figure | no figure | % |
 | drift | trim | at most 1.0 | 0.7079 | 0.5537 | 0.7475 | % |
 | drift_mismatch | trim | at most 1.0 | 0.8427 | no figure | no figure | % |
 | drift_stretch | trim | at most 0.5 (stretch) | 0.7079 | 0.5537 | 0.7475 | % |
-| supply_sensitivity | supply | at most 1.0 | 0.1285 | 0.1918 | 0.3079 | %/V |
-| ripple_shift | ripple | at least -0.3, at most 0.3 | -0.001497 | -0.003667 | -0.01191 | % |
-| ripple_period | ripple | at most 0.5 (stretch) | 0.01518 | 0.009461 | 0.07983 | % |
+| supply_sensitivity | supply | at most 1.0 | 0.1286 | 0.1919 | 0.3078 | %/V |
+| ripple_shift | ripple | at least -0.3, at most 0.3 | -0.001499 | -0.003633 | -0.012 | % |
+| ripple_period | ripple | at most 0.5 (stretch) | 0.01518 | 0.009454 | 0.07954 | % |
 | supply_current | osc | at most 4.5 | 3.4264 | no figure | no figure | uA |
 | dead_time | osc | at most 2.0 | 1.0219 | 1.581 | 0.84038 | % |
 | trim_step | caparray | at most 0.4 | 0.36348 | 0.36344 | 0.36358 | % |
@@ -192,8 +192,8 @@ model that will replace the bisection are not built yet.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
 
-On 8 cores the whole of `.ci/run` took 925 s of wall time and 111 minutes
-of CPU time in a clean clone with an empty HOME (commit 173f998). The longest
+On 8 cores the whole of `.ci/run` took 923 s of wall time and 112 minutes
+of CPU time in a clean clone with an empty HOME (commit ce490a5). The longest
 bench is `trim`, which runs once per corner and mismatch sample, about 15
 transients each. One oscillator transient of 8 measured periods (367.5 us of
 simulated time, with start-up and two discarded edges) took 56 s of CPU time
