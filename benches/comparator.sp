@@ -25,13 +25,14 @@ IIOS 0 ios_src dc {ibias}
 RIOS ios_src 0 100meg
 VAIOS ios_src ios 0
 
-* capacitor array stand-in, 19 pF and a reset switch sized as in the array
+* capacitor array stand-in, 19 pF and a reset pair sized as in the array
 IRAMP 0 ramp dc {ibias*(1-sweep)}
 RRAMP ramp 0 100meg
 XCR1 ramp 0 cap_cmim w=65u l=65u
 XCR2 ramp 0 cap_cmim w=65u l=65u
 XCR3 ramp 0 cap_cmim w=65u l=65u
-XMR ramp rst 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMR1 ramp rst rmid 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMR2 rmid rst 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * The sweep source waits 30 mV below its start until the bias has settled,
 * because a comparator enabled close to its trip level can fire at once.

@@ -1,7 +1,7 @@
 tiltrim saturation margins just before a trip, at the nominal codes
 .include ip/tiltrim.spice
 .include benches/pins.inc
-.param vsupply={vdd} vripple=0 tc=0 range=0 fc=102 ten=2u
+.param vsupply={vdd} vripple=0 tc=0 tcr=0 range=0 fc=102 ten=2u
 
 .control
 set num_threads=1

@@ -12,9 +12,9 @@ XCref vref 0 cap_cmim w=36.5u l=36.5u
 * closed V2I loop at TC code 0
 Vtc tc_src 0 0
 Rtc tc_src tc 1k
-XOTA vdd 0 top vref pg itail ibn tiltrim_ota
-XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn tiltrim_mirror
-XRNET vdd 0 top tc tc tc tc tiltrim_rnet
+XOTA vdd 0 en top vref pg itail ibn tiltrim_ota
+XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn ifb tiltrim_mirror
+XRNET vdd 0 top tc tc tc tc tc tc tiltrim_rnet
 Vnr nr top 0
 CWnr top 0 15f
 CWpg pg 0 10f
@@ -24,6 +24,11 @@ CWpg pg 0 10f
 Vramp ramp 0 0.15
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Vios ios 0 0.15
+Vifb ifb 0 0.35
+
+* The self-biased loop also has a state without current, which a DC solution
+* can land in, so every operating point starts from a conducting pass gate.
+.nodeset v(pg)=0.6
 
 .control
 set num_threads=1

@@ -12,26 +12,32 @@ XCref vref 0 cap_cmim w=36.5u l=36.5u
 * closed loop that sets PG
 Vtc tc_src 0 0
 Rtc tc_src tc 1k
-XOTA vdd 0 nr vref pg itail ibn tiltrim_ota
-XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn tiltrim_mirror
-XRNET vdd 0 nr tc tc tc tc tiltrim_rnet
+XOTA vdd 0 en nr vref pg itail ibn tiltrim_ota
+XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn ifb tiltrim_mirror
+XRNET vdd 0 nr tc tc tc tc tc tc tiltrim_rnet
 Vramp ramp 0 0.15
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Vios ios 0 0.15
+Vifb ifb 0 0.35
 CWpg pg 0 10f
 
 * open-loop copy
 * A second mirror on a buffered copy of PG biases the OTA under test exactly
 * as in the loop, while its own output is free.
 Epg pg_copy 0 pg 0 1
-XOTAD vdd 0 inp_dut vref out_dut itail_dut ibn_dut tiltrim_ota
-XMIRRORD vdd 0 en pg_copy nr_dut ramp_dut icmp_dut ios_dut itail_dut ibn_dut tiltrim_mirror
-XRNETD vdd 0 nr_dut tc tc tc tc tiltrim_rnet
+XOTAD vdd 0 en inp_dut vref out_dut itail_dut ibn_dut tiltrim_ota
+XMIRRORD vdd 0 en pg_copy nr_dut ramp_dut icmp_dut ios_dut itail_dut ibn_dut ifb_dut tiltrim_mirror
+XRNETD vdd 0 nr_dut tc tc tc tc tc tc tiltrim_rnet
 Vrampd ramp_dut 0 0.15
 XMcmpd icmp_dut icmp_dut 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Viosd ios_dut 0 0.15
+Vifbd ifb_dut 0 0.35
 Ediff inp_base 0 vref 0 1
 Vdiff inp_dut inp_base 0
+
+* The self-biased loop also has a state without current, which a DC solution
+* can land in, so every operating point starts from a conducting pass gate.
+.nodeset v(pg)=0.6
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * tiltrim pin drivers and loads
-* A deck sets vsupply, vripple, tc, range, fc and ten.
+* A deck sets vsupply, vripple, tc, tcr, range, fc and ten.
 
 * Runs start unpowered (uic), so VDD and the code inputs rise together over
 * tramp. A step from zero stalls the first time point.
@@ -24,6 +24,8 @@ RREF vref_src vref 10k
 .param tc1 = {floor(tcu/2) - 2*floor(tcu/4)}
 .param tc2 = {floor(tcu/4) - 2*floor(tcu/8)}
 .param tc3 = {floor(tcu/8) - 2*floor(tcu/16)}
+.param tcr0 = {tcr - 2*floor(tcr/2)}
+.param tcr1 = {floor(tcr/2) - 2*floor(tcr/4)}
 .param range0 = {range - 2*floor(range/2)}
 .param range1 = {floor(range/2) - 2*floor(range/4)}
 .param fc0 = {fc - 2*floor(fc/2)}
@@ -45,6 +47,10 @@ VTC2 tc2_src 0 pwl(0 0 {tramp} {vsupply*tc2})
 RTC2 tc2_src tc2 1k
 VTC3 tc3_src 0 pwl(0 0 {tramp} {vsupply*tc3})
 RTC3 tc3_src tc3 1k
+VTCR0 tcr0_src 0 pwl(0 0 {tramp} {vsupply*tcr0})
+RTCR0 tcr0_src tcr0 1k
+VTCR1 tcr1_src 0 pwl(0 0 {tramp} {vsupply*tcr1})
+RTCR1 tcr1_src tcr1 1k
 VRANGE0 range0_src 0 pwl(0 0 {tramp} {vsupply*range0})
 RRANGE0 range0_src range0 1k
 VRANGE1 range1_src 0 pwl(0 0 {tramp} {vsupply*range1})
@@ -65,5 +71,5 @@ VFC6 fc6_src 0 pwl(0 0 {tramp} {vsupply*fc6})
 RFC6 fc6_src fc6 1k
 
 * the oscillator and its clock load
-XDUT vdd 0 vref en tc0 tc1 tc2 tc3 range0 range1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 clk tiltrim
+XDUT vdd 0 vref en tc0 tc1 tc2 tc3 tcr0 tcr1 range0 range1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 clk tiltrim
 CCLK clk 0 50f

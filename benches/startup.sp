@@ -1,7 +1,7 @@
 tiltrim start-up from enable to the first valid clock edge
 .include ip/tiltrim.spice
 .include benches/pins.inc
-.param vsupply={vdd} vripple=0 tc=0 range=0 fc=102 ten=5u
+.param vsupply={vdd} vripple=0 tc=0 tcr=0 range=0 fc=102 ten=5u
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-tiltrim V2I loop gain at every TC code
+tiltrim V2I loop gain at every TC code of the three windows
 
 * supply, enable and reference
 Vsup vsup 0 {vdd}
@@ -18,13 +18,17 @@ Vtc2 tc2_src 0 0
 Rtc2 tc2_src tc2 1k
 Vtc3 tc3_src 0 0
 Rtc3 tc3_src tc3 1k
+Vtcr0 tcr0_src 0 0
+Rtcr0 tcr0_src tcr0 1k
+Vtcr1 tcr1_src 0 0
+Rtcr1 tcr1_src tcr1 1k
 
 * loop, broken at the OTA input
 * The inductor closes the loop for the operating point and opens it for AC,
 * where the capacitor carries the injected signal.
-XOTA vdd 0 inp vref pg itail ibn tiltrim_ota
-XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn tiltrim_mirror
-XRNET vdd 0 nr tc0 tc1 tc2 tc3 tiltrim_rnet
+XOTA vdd 0 en inp vref pg itail ibn tiltrim_ota
+XMIRROR vdd 0 en pg nr ramp icmp ios itail ibn ifb tiltrim_mirror
+XRNET vdd 0 nr tc0 tc1 tc2 tc3 tcr0 tcr1 tiltrim_rnet
 Lbreak nr inp 1e9
 Cbreak inj inp 1
 Vinj inj 0 dc 0 ac 1
@@ -34,16 +38,24 @@ Vinj inj 0 dc 0 ac 1
 Vramp ramp 0 0.15
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Vios ios 0 0.15
+Vifb ifb 0 0.35
 CWnr nr 0 15f
 CWpg pg 0 10f
+
+* The self-biased loop also has a state without current, which a DC solution
+* can land in, so every operating point starts from a conducting pass gate.
+.nodeset v(pg)=0.6
 
 .control
 set num_threads=1
 op
 let vhigh = v(vsup)
 set vhigh = $&vhigh
-set worst = 180
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* TCR 11 switches exactly as 00, so windows 0 to 2 hold every distinct code
+foreach window 0 1 2
+ alter Vtcr0 dc = $vhigh*($window - 2*floor($window/2))
+ alter Vtcr1 dc = $vhigh*floor($window/2)
+ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter Vtc0 dc = $vhigh*($code - 2*floor($code/2))
   alter Vtc1 dc = $vhigh*(floor($code/2) - 2*floor($code/4))
   alter Vtc2 dc = $vhigh*(floor($code/4) - 2*floor($code/8))
@@ -57,8 +69,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pm = 180 + phugf
   let ugfk = ugf/1000
   echo "tc_word = $code"
+  echo "tcr_word = $window"
   echo "pm_deg = $&pm"
   echo "ugf_khz = $&ugfk"
+ end
 end
 .endc
 .end

@@ -90,14 +90,15 @@ def main():
                  "1.5 uA, repeated units for the 1:8 common-centroid array"))
 
     # rnet switch
+    # six switches conduct at every code, the top one with up to 80 mV on its
+    # source at slow, where rhigh is high and sits below the rsil share
     slow = {float(r["l_um"]): r for r in switch if r["corner"] == "slow"}
     fast = {float(r["l_um"]): r for r in switch if r["corner"] == "fast"}
-    per_um = float(slow[0.13]["ron_25mv_ohm_um"])
-    fingers = 4
-    w_switch = math.ceil(per_um / SWITCH_OHM / fingers) * fingers
-    rows.append(("rnet switch NMOS", f"W {w_switch} um (ng {fingers}), L 0.13 um",
-                 f"{per_um / w_switch:.0f} ohm at ss, -40 C, 1.08 V with 25 mV on the source, limit 60"))
-    rows.append(("rnet switch PMOS", "W 0.15 um, L 0.13 um", "minimum, no gate drive at 0 to 25 mV"))
+    per_um = float(slow[0.13]["ron_80mv_ohm_um"])
+    rows.append(("rnet switch NMOS", f"W {per_um / SWITCH_OHM:.1f} um, L 0.13 um",
+                 f"{SWITCH_OHM:.0f} ohm at ss, -40 C, 1.08 V with 80 mV on the source, from the 2 um table device; "
+                 "wider fingers read lower, so the string's own bench (switch_ohm) decides"))
+    rows.append(("rnet switch PMOS", "W 0.15 um, L 0.13 um", "minimum, no gate drive at 0 to 80 mV"))
 
     # capacitor plates
     side = plate_side(C_UNIT, kit)
@@ -112,20 +113,25 @@ def main():
                  f"13.7 pF, at most {PLATE_MAX_UM2:.0f} um^2 ({c_max * 1e12:.2f} pF) per plate"))
     rows.append(("range", f"cmim {plate_side(C_RANGE, kit):.2f} um square", "5.8 pF in one plate"))
 
-    # reset switch
+    # reset pair
+    # RAMP to a middle node that the follower holds at RAMP between resets,
+    # then to VSS at twice the width, so the pair is 1.5 times the RAMP-side
+    # device alone. Off, that device sees only the follower offset, so its
+    # leakage at 0.3 V across is an upper bound.
     r_max = T_RESET / (C_RESET * math.log(V_RAMP / V_RESIDUAL))
     choices = []
     for length in sorted(slow):
-        w_reset = float(slow[length]["ron_ohm_um"]) / r_max * RESET_MARGIN
-        choices.append((w_reset * float(fast[length]["leak_a_um"]), length, w_reset))
-    leak, l_reset, w_reset = min(choices)
-    verdict = "meets" if leak <= LEAK_MAX else "misses"
-    rows.append(("reset NMOS", f"W {math.ceil(w_reset * 10) / 10} um, L {l_reset} um",
-                 f"{r_max:.0f} ohm for 29 pF to 0.3 mV in 150 ns, times {RESET_MARGIN}; "
-                 f"leaks {leak * 1e12:.0f} pA at ff, 85 C, {verdict} 118 pA (least leakage of every L swept)"))
+        w_ramp = 1.5 * float(slow[length]["ron_ohm_um"]) / r_max * RESET_MARGIN
+        choices.append((w_ramp * float(fast[length]["leak_a_um"]), length, w_ramp))
+    leak, l_reset, w_ramp = min(choices)
+    w_ramp = math.ceil(w_ramp * 10) / 10
+    rows.append(("reset NMOS pair", f"W {w_ramp} and {2 * w_ramp:.1f} um, L {l_reset} um",
+                 f"{r_max:.0f} ohm for 29 pF to 0.3 mV in 150 ns, times {RESET_MARGIN}; the RAMP-side device "
+                 f"would leak {leak * 1e12:.0f} pA at ff, 85 C with 0.3 V across, against {LEAK_MAX * 1e12:.0f} pA "
+                 "for the whole array, so the follower must hold its other end"))
     l_plan = min((l for l in slow if l >= 0.5))
-    leak_plan = float(slow[l_plan]["ron_ohm_um"]) / r_max * RESET_MARGIN * float(fast[l_plan]["leak_a_um"])
-    rows.append(("reset NMOS at L 0.5 um", "for comparison", f"leaks {leak_plan * 1e12:.0f} pA at ff, 85 C"))
+    leak_plan = 1.5 * float(slow[l_plan]["ron_ohm_um"]) / r_max * RESET_MARGIN * float(fast[l_plan]["leak_a_um"])
+    rows.append(("reset pair at L 0.5 um", "for comparison", f"leaks {leak_plan * 1e12:.0f} pA at ff, 85 C"))
 
     # one-shot capacitor
     c_shot = I_UNIT * T_ONESHOT / V_RAMP

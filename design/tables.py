@@ -94,21 +94,24 @@ def mos_tables(tech):
 def switch_table(tech):
     rows = []
     for corner, mos, temp, vdd in (("slow", "mos_ss", -40, 1.08), ("fast", "mos_ff", 85, 1.32)):
-        text = f"switch\n{header(tech, mos, temp=temp)}VG g 0 {vdd}\nVS s 0 0.025\n"
+        text = f"switch\n{header(tech, mos, temp=temp)}VG g 0 {vdd}\nVS s 0 0.025\nVU u 0 0.08\n"
         for i, l in enumerate(LENGTHS):
             text += f"VR{i} r{i} 0 0.01\n" + device(f"R{i}", "nmos", f"r{i}", "g", "0", "0", WIDTH, l)
             text += f"VT{i} t{i} 0 0.035\n" + device(f"T{i}", "nmos", f"t{i}", "g", "s", "0", WIDTH, l)
+            text += f"VU{i} v{i} 0 0.09\n" + device(f"U{i}", "nmos", f"v{i}", "g", "u", "0", WIDTH, l)
             text += f"VL{i} k{i} 0 0.3\n" + device(f"L{i}", "nmos", f"k{i}", "0", "0", "0", WIDTH, l)
         text += ".control\nset num_threads=1\nop\n"
         for i in range(len(LENGTHS)):
             text += (f"let r = 0.01 / -i(vr{i}) * {WIDTH}\necho \"ron{i} = $&r\"\n"
                      f"let r = 0.01 / -i(vt{i}) * {WIDTH}\necho \"rtop{i} = $&r\"\n"
+                     f"let r = 0.01 / -i(vu{i}) * {WIDTH}\necho \"rsection{i} = $&r\"\n"
                      f"let a = -i(vl{i}) / {WIDTH}\necho \"leak{i} = $&a\"\n")
         figures = run(f"switch_{corner}", text + ".endc\n.end\n")
         for i, l in enumerate(LENGTHS):
             rows.append({"corner": corner, "vdd": vdd, "temp_c": temp, "l_um": l,
                          "ron_ohm_um": f"{figures[f'ron{i}']:.5g}",
                          "ron_25mv_ohm_um": f"{figures[f'rtop{i}']:.5g}",
+                         "ron_80mv_ohm_um": f"{figures[f'rsection{i}']:.5g}",
                          "leak_a_um": f"{figures[f'leak{i}']:.5g}"})
     write("switch.csv", rows)
 

@@ -58,6 +58,14 @@ XN8 OOUT3 ICMP VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1 ad=0.085p as=0.085p pd=1.1
 XN9 OOUT2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small switch, only holds OOUT2
 XN10 OOUT3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small switch, only holds OOUT3
 
+* first stages held low while disabled, which keeps both input pairs off
+XH0 TAIL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small switch, only holds
+XH1 MIR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XH0
+XH2 OUT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XH0
+XH3 OTAIL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XH0
+XH4 OMIR ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XH0
+XH5 OOUT1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XH0
+
 * logic: ENB, CMP, OS
 * minimum L, PMOS twice the NMOS width for a threshold of 0.62 V at 1.2 V
 XL0P ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -1,5 +1,5 @@
 * tiltrim_mirror: cascode PMOS charge mirror on the shared gate PG
-.subckt tiltrim_mirror VDD VSS EN PG NR RAMP ICMP IOS ITAIL IBN
+.subckt tiltrim_mirror VDD VSS EN PG NR RAMP ICMP IOS ITAIL IBN IFB
 
 * pass, 8 units into the string
 * unit: gm/ID 9 at 187.5 nA, 275 um^2 for 0.5 % ratio error at 3 sigma
@@ -42,6 +42,9 @@ XMI2C IOS VCAS ni2 VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=
 XMT ITAIL PG VDD VDD sg13_lv_pmos w=2u l=18u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBN IBN PG VDD VDD sg13_lv_pmos w=1u l=27u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* RAMP follower bias in the capacitor array, 50 nA into its NMOS diode
+XMF IFB PG VDD VDD sg13_lv_pmos w=0.5u l=18u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; a quarter of XMT
+
 * cascode bias
 XMA nbias PG VDD VDD sg13_lv_pmos w=0.5u l=27u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNA nbias nbias VSS VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -53,6 +56,16 @@ XMD VCAS VCAS VDD VDD sg13_lv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28
 XMEP enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMEN enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMOFF PG EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* bias nets held while disabled
+* Each hold goes to the rail that turns its own branch off, so none of them
+* carries current with EN low. ITAIL and IFB go low to keep the PMOS pairs
+* that they feed off.
+XMHC VCAS EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small, only holds
+XMHB nbias enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMHC
+XMHT ITAIL enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMHC
+XMHN IBN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMHC
+XMHF IFB enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMHC
 
 * start-up
 * K is cleared while EN is low and set by the sense PMOS once the gate

@@ -1,5 +1,5 @@
 * tiltrim_ota: PMOS-input folded-cascode OTA driving the pass gate
-.subckt tiltrim_ota VDD VSS INP INN OUT ITAIL IBN
+.subckt tiltrim_ota VDD VSS EN INP INN OUT ITAIL IBN
 
 * input pair, 100 nA each from the tail current in ITAIL
 * gm/ID near 28 because the gate leakage of the mirror on OUT, divided by
@@ -33,4 +33,16 @@ XM10 OUT VCP e2 VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=1
 * PMOS cascode bias, sunk from the IBN diode
 XMPB VCP VCP VDD VDD sg13_lv_pmos w=0.5u l=15u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNP VCP IBN VSS VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* held while disabled
+* The mirror holds ITAIL and IBN low. These hold the rest, each towards the
+* rail that keeps its own branch off.
+XMEI ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; static inverter
+XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; static inverter
+XMH1 f1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; small, only holds
+XMH2 f2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMH1
+XMH5 g5 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMH1
+XMH6 g6 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMH1
+XMHD d1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMH1
+XMHP VCP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as XMH1
 .ends tiltrim_ota
