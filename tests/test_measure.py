@@ -45,8 +45,23 @@ def test_swapped_edge_is_caught(cases):
 def test_swapped_ramp_sign_is_caught(cases):
     plot = raw.read(case(cases, "sawtooth_binary.raw"))
     swapped = dict(plot, **{"v(xdut.ramp)": plot["v(vref)"], "v(vref)": plot["v(xdut.ramp)"]})
-    figures = measure.oscillator(swapped, cases.VDD)
+    with pytest.raises(clock.MeasureError):
+        measure.oscillator(swapped, cases.VDD)
+    falling = dict(plot, **{"v(xdut.ramp)": cases.VREF - plot["v(xdut.ramp)"]})
+    figures = measure.oscillator(falling, cases.VDD)
     assert abs(figures["td_ns"] - (cases.DELAY + cases.EDGE / 2) * 1e9) > 100
+
+
+@pytest.mark.parametrize("offset", [-0.003, 0.002])
+def test_delay_with_a_comparator_offset(offset):
+    """A ramp of 10 mV/us that trips at the reference plus offset, then 150 ns later the clock."""
+    slope, delay, period = 1e4, 150e-9, 31e-6
+    trip = (0.3 + offset) / slope
+    edge = trip + delay
+    time = np.array([0.0, trip, edge, edge + 1e-9, period])
+    ramp = np.array([0.0, 0.3 + offset, 0.3 + offset + slope * delay, 0.0, 0.0])
+    measured = clock.trip_delays(time, ramp, np.full(time.size, 0.3), None, 0.6, np.array([edge]))
+    assert measured[0] == pytest.approx(delay + offset / slope, rel=1e-9)
 
 
 @pytest.mark.parametrize("values, expected", [([0.5, -0.8], -0.8), ([-0.8, 0.5], -0.8), ([0.3, 0.9], 0.9), ([0.9, 0.3], 0.9)])
@@ -89,3 +104,26 @@ def test_first_valid_edge(cases):
     first = (3.0 + 1.2 + 1.02) * cases.PERIOD - cases.WIDTH - cases.EDGE / 2
     assert index == 2
     assert delay == pytest.approx(first, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_compares_the_two_halves(order):
+    periods = [30.0, 30.0, 30.1, 30.5, 30.6, 30.6, 30.6][::order]
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.sort(np.concatenate((edges - 1e-3, edges + 1e-3)))
+    signal = np.where(np.isin(time, edges + 1e-3), 1.0, 0.0)
+    run = clock.clock(time, signal, 0.5, skip=0)
+    first, second = np.mean(periods[:3]), np.mean(periods[-3:])
+    assert run.settle_pct == pytest.approx(100 * (second / first - 1), rel=1e-9)
+    assert (run.settle_pct > 0) == (order == 1)
+
+
+def test_settling_of_known_sawtooth(cases):
+    figures = measure.oscillator(raw.read(case(cases, "sawtooth_binary.raw")), cases.VDD)
+    assert abs(figures["settle_pct"]) < 1e-6
+
+
+def test_settling_needs_two_periods():
+    run = clock.Clock(1.0, np.array([1.0]), np.array([0.0, 1.0]))
+    with pytest.raises(clock.MeasureError):
+        run.settle_pct

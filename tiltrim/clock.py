@@ -36,6 +36,17 @@ class Clock:
         return 1.0 / self.frequency
 
     @property
+    def settle_pct(self):
+        """Mean period of the second half of the window against the first half, in %.
+
+        With an odd number of periods the middle one belongs to neither half.
+        """
+        half = self.periods.size // 2
+        if half < 1:
+            raise MeasureError("a settling figure needs at least two periods")
+        return 100.0 * (np.mean(self.periods[-half:]) / np.mean(self.periods[:half]) - 1.0)
+
+    @property
     def spread_pct(self):
         """Worst deviation of one period from the mean period, in %."""
         return 100.0 * worst(self.periods / self.period - 1.0)
@@ -69,15 +80,29 @@ def pulse_widths(time, signal, level, edges):
     return np.array(widths)
 
 
-def trip_delays(time, ramp, reference, clock_signal, level, edges):
-    """Time from the ramp crossing the reference to each clock edge."""
-    trips = crossings(time, np.asarray(ramp) - np.asarray(reference), 0.0, "rise")
+def trip_delays(time, ramp, reference, clock_signal, level, edges, low=0.5, high=0.9):
+    """Time from the ramp reaching the reference to each clock edge.
+
+    The ramp is extended as a line through its crossings of low and high
+    times the reference, so that a comparator whose offset trips it short of
+    the reference still gives a delay (then shorter than its own).
+    """
+    time = np.asarray(time, dtype=float)
+    ramp = np.asarray(ramp, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    at_edge = np.interp(edges, time, reference)
     delays = []
-    for edge in edges:
-        earlier = trips[trips <= edge]
-        if earlier.size == 0:
-            raise MeasureError(f"no ramp crossing before the edge at {edge:.6g} s")
-        delays.append(edge - earlier[-1])
+    for edge, target in zip(edges, at_edge):
+        lower = crossings(time, ramp, low * target, "rise")
+        upper = crossings(time, ramp, high * target, "rise")
+        upper = upper[upper <= edge]
+        if upper.size == 0:
+            raise MeasureError(f"the ramp never reaches {high:g} of the reference before the edge at {edge:.6g} s")
+        lower = lower[lower <= upper[-1]]
+        if lower.size == 0:
+            raise MeasureError(f"the ramp never starts from below {low:g} of the reference before the edge at {edge:.6g} s")
+        slope = (high - low) * target / (upper[-1] - lower[-1])
+        delays.append(edge - upper[-1] - (1 - high) * target / slope)
     return np.array(delays)
 
 

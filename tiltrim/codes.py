@@ -1,5 +1,7 @@
 """Trim codes and the capacitor array as designed."""
 
+from dataclasses import replace
+
 from .sim import Codes
 
 TARGET_HZ = 32768.0
@@ -9,7 +11,7 @@ C_UNIT = 50e-15
 C_PARASITIC = 0.3e-12
 FC_TOP = 127
 WINDOWS = (0, 1, 3)
-NOMINAL = Codes(tc=0, range=0, fc=102)
+NOMINAL = Codes(tc=0, tcr=0, range=0, fc=102)
 
 
 def capacitance(range_code, fc):
@@ -39,4 +41,4 @@ def needed_capacitance(codes, period, dead, target_hz=TARGET_HZ):
 def estimate(codes, period, dead, target_hz=TARGET_HZ):
     """Codes predicted from one measured period by the designed capacitor values."""
     range_code, fc = choose(needed_capacitance(codes, period, dead, target_hz))
-    return Codes(codes.tc, range_code, fc)
+    return replace(codes, range=range_code, fc=fc)

@@ -48,6 +48,7 @@ def oscillator(plot, vdd, skip=SKIP_EDGES):
         "freq_hz": run.frequency,
         "period_us": run.period * 1e6,
         "spread_pct": run.spread_pct,
+        "settle_pct": run.settle_pct,
         "idd_ua": current * 1e6,
         "td_ns": float(np.max(delays)) * 1e9,
         "tr_ns": float(np.max(widths)) * 1e9,

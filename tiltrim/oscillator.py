@@ -17,12 +17,13 @@ def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_
     figures = measure.oscillator(plot, vdd)
     figures["clock"] = clock.clock(plot["time"], plot["v(clk)"], vdd / 2, skip=measure.SKIP_EDGES, count=periods)
     figures["freq_hz"] = figures["clock"].frequency
+    figures["settle_pct"] = figures["clock"].settle_pct
     return figures
 
 
 def estimated_trim(vdd, temp, tc=0):
     """Codes that put this die near the target, from one run at the nominal codes."""
-    start = sim.Codes(tc, codes.NOMINAL.range, codes.NOMINAL.fc)
+    start = sim.Codes(tc=tc, range=codes.NOMINAL.range, fc=codes.NOMINAL.fc)
     figures = run("nominal", start, vdd, temp, periods=4)
     return codes.estimate(start, 1 / figures["freq_hz"], figures["dead_ns"] * 1e-9), figures
 

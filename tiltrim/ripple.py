@@ -14,6 +14,7 @@ def main():
     chosen, _ = oscillator.estimated_trim(vdd, temp)
     print(f"codes: {chosen}")
     clean = oscillator.run("clean", chosen, vdd, temp, PERIODS, period_us=33.0)["clock"]
+    print(f"settle_pct = {clean.settle_pct:.4g}")
     rippled = oscillator.run("rippled", chosen, vdd, temp, PERIODS, period_us=33.0, ripple_vpp=RIPPLE_VPP)["clock"]
     deviation = 100 * (rippled.periods / clean.period - 1)
     print(f"freq_clean_hz = {clean.frequency:.7g}")

@@ -39,9 +39,10 @@ class Codes:
     tc: int = 0
     range: int = 0
     fc: int = 102
+    tcr: int = 0
 
     def __str__(self):
-        return f"TC {self.tc:+d}, RANGE {self.range:02b}, FC {self.fc}"
+        return f"TCR {self.tcr:02b}, TC {self.tc:+d}, RANGE {self.range:02b}, FC {self.fc}"
 
 
 def setting(name):
@@ -87,7 +88,8 @@ def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0):
         f".include {setting('NETLIST')}",
         f".include {ROOT}/ip/tiltrim.spice",
         f".include {ROOT}/benches/pins.inc",
-        f".param vsupply={vdd:.6g} vripple={ripple_vpp:.6g} tc={codes.tc} range={codes.range} fc={codes.fc}"
+        f".param vsupply={vdd:.6g} vripple={ripple_vpp:.6g} tc={codes.tc} tcr={codes.tcr} range={codes.range}"
+        f" fc={codes.fc}"
         f" ten={ENABLE_US:g}u",
     ])
     signals = "v(clk) v(xdut.ramp) v(vref) i(vdd)"
