@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test sim drift tables sizes netlists trim signoff clean
+.PHONY: all venv test sim drift tables sizes netlists trim crossings trim-split signoff clean
 
 all: test
 
@@ -39,6 +39,25 @@ netlists:
 
 trim: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# each block's shortest bench at the corners beyond the three of the sign-off
+CROSSINGS := ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_low tt_rwcs_cbcs tt_rbcs_cwcs
+crossings: venv
+	mkdir -p build && : > build/crossings.log
+	status=0; for corner in $(CROSSINGS); do \
+	  for bench in rnet caparray comparator mirror v2i disabled osc; do \
+	    PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      >> build/crossings.log 2>&1 || { echo "$$bench at $$corner failed" >> build/crossings.log; status=1; }; \
+	  done; \
+	done; cat build/crossings.log; exit $$status
+
+# the trim on dies whose rsil and rhigh moved apart
+trim-split: venv
+	mkdir -p build && : > build/trim-split.log
+	status=0; for corner in tt_split_rsil_high tt_split_rhigh_high; do \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml trim --corner $$corner \
+	    >> build/trim-split.log 2>&1 || { echo "trim at $$corner failed" >> build/trim-split.log; status=1; }; \
+	done; cat build/trim-split.log; exit $$status
 
 signoff: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)

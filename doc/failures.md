@@ -93,3 +93,41 @@ transient and the comparator bench now use KLU with `trtol=1`. The command
 benches rerun a stalled transient with the default solver and `trtol=1`, then
 with KLU and a 0.1 uV voltage tolerance, and fail if all three stall. Each
 rerun is logged beside the first attempt.
+
+## Operating point with EN low fails at the slow corner
+
+With EN low and the supply up, the DC solution of the whole macro failed at
+ss, -40 C, 1.08 V with a singular matrix in the resistor string, while tt and
+fast solved. The string itself solves at zero current on its own, so the cause
+was elsewhere. With EN low the bias nets of the mirror, OTA and comparators
+(VCAS, nbias, ITAIL, IBN, VCP, the cascode gates and the first-stage nodes)
+were held only by leakage, which at -40 C is far below the solver's gmin.
+Every such net now has a small switch that holds it, with EN low, towards the
+rail that keeps its own branch off. The `disabled` bench then solves at all
+three corners and reads 7.4 nA at typical.
+
+## Block benches land in the state without current
+
+After the holds went in, the `mirror` and `v2i` benches at the slow corner
+gave wrong figures in some of their operating points. Between two `alter`
+steps the DC solution fell into the self-biased loop's state without current
+(PG near 0.9 V, the string at 0 V), where the ramp current read -101 nA and
+every other code of the loop gain had no crossing. A DC solution has no
+start-up, so the benches that solve the loop at DC now give PG a nodeset of
+0.6 V. All 48 codes of the `v2i` bench then solve at every corner.
+
+## Centre TC1 of the string with the coarse pairs
+
+With the two 14-unit coarse pairs, the fixed string was re-proportioned for
+TC1 of -45 ppm/K at the centre code. Whole rsil units move TC1 by about
+30 ppm/K each, so 55 units give -42.9 ppm/K and 54 would give about -72. We
+kept 55 units.
+
+## Temperature steps in the rnet bench
+
+`option temp = -40` with spaces stops with "bad type given for option temp",
+and a loop variable named `temp` clashes with the option, because ngspice
+keeps options as shell variables. The bench writes `option temp=-40` and calls
+its loop variable `celsius`. An `if` line also does not expand `{$var}`
+inside a vector name, so the value is copied into a plain vector with `let`
+first.
