@@ -4,7 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, with the requirements
 and the plan alone. Each row is a failing case they showed by arithmetic on the
 kit's model files, with the fix now in the design and the bench or run that
-covers it. A second reading of the plan added cases 9 to 13.
+covers it. A second reading of the plan added cases 9 to 13. The netlists
+and waveforms of the first circuit were then read, and the plan was changed
+and reviewed again by a reader who had no part in the change. Cases 14 to 21
+come from that.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +39,13 @@ covers it. A second reading of the plan added cases 9 to 13.
        leaves 0.5 mV on the largest C after reset.
      - blocking
      - t_d at most 200 ns, t_r from a cmim charged by an I_R copy to VREF,
-       reset switch sized for 23.8 pF. The plan's L of at least 0.5 um was
+       reset sized for 23.8 pF. The plan's L of at least 0.5 um was
        dropped, because in this kit the 0.5 um switch leaks 45 nA at the fast
-       corner against 1.2 nA for 0.13 um (see ``doc/failures.md``).
+       corner against 1.2 nA for 0.13 um (see ``doc/failures.md``). The
+       reset is now a pair of 0.13 um devices (case 17).
      - ``osc`` bench (``dead_pct`` and ``ramp_residual_mv``), ``caparray``
-       bench (``reset_residual_mv``, ``leak_pa``), every corner.
+       bench (``reset_residual_mv``), ``rampleak`` bench (``leak_pa``),
+       every corner.
    * - 4
      - A one-shot ending at a logic threshold and a plain comparator output
        move the dead time with VDD. With 60 dB of OTA gain the sum is 1.18 to
@@ -85,9 +90,13 @@ covers it. A second reading of the plan added cases 9 to 13.
        the end of the code range still leaves about +124 ppm/K, or 1.16 %
        drift at 85 C. No corner holds such a die.
      - blocking (drift)
-     - Still open. Coarse TC range bits, sized for rsil and rhigh moving
-       independently, and trim runs at those crossings.
-     - Listed in ``signoff/pending`` (``tc_range``).
+     - Two coarse bits TCR[1:0] move the fine window by a 14-unit pair of
+       rsil and rhigh each way, so the 48 codes reach -665 to +609 ppm/K at
+       typical. The trim reads the die again at the picked code and corrects
+       the pick once.
+     - ``rnet`` bench (TC1 of all 64 codes and a split-sheet die);
+       ``tests/test_trim.py`` on split-sheet model dies; ``make trim-split``
+       on transistors, outside CI.
    * - 10
      - Dead time and supply rows taken at nominal codes flatter the slow
        corner, where trim shortens the period by a quarter.
@@ -119,3 +128,68 @@ covers it. A second reading of the plan added cases 9 to 13.
      - Not built yet. A short script measures both rules on the drawn GDS
        beside the kit's deck.
      - Listed in ``signoff/pending`` (``layout_rule_script``).
+   * - 14
+     - At ff, 1.32 V, 85 C the period was still moving by 16 ppm a period
+       after 48 periods, so the trim read the die off a moving period. The
+       bottom plates of the off range and FC bits floated and settled through
+       switch leakage.
+     - blocking (drift, trimmed_freq)
+     - Every off plate is tied to RAMP and every on plate goes to VSS, each
+       through a series pair whose middle node is held, so no node of the
+       array is left to leakage. Each frequency read also gives the mean
+       period of the second half of its window against the first.
+     - Rows ``settling``, ``settling_trim``, ``settling_supply`` (at most
+       0.005 %) and ``ramp_settling`` (``rampleak`` bench, 30 periods).
+   * - 15
+     - RAMP leaked 1.2 nA settled and 4.4 nA at the top of the ramp at the
+       fast corner, against 118 pA, and the untrimmed TC there was
+       -392 ppm/K, which took the last TC code.
+     - erodes drift
+     - A follower copies RAMP onto a guard node G. The reset and the bit
+       switches are series pairs whose middle node sits at G, so the device
+       on the RAMP side sees only the follower offset.
+     - Row ``ramp_leakage`` (``rampleak`` bench, each path on its own at
+       RAMP = 0, VREF/2 and VREF); the trim bench prints the untrimmed TC.
+   * - 16
+     - With EN low the bias nets were held only by leakage, and the DC
+       solution with EN low failed at the slow corner. An SoC sleeps there.
+     - erodes robustness
+     - Every bias net has a small switch that holds it towards the rail that
+       keeps its own branch off. Only the inner nodes of stacks whose ends are
+       held are left to their devices.
+     - ``disabled`` bench (node voltages and current), row
+       ``disabled_current``.
+   * - 17
+     - A reset pair whose middle node is held at VREF leaks into RAMP at the
+       start of every ramp, where its RAMP-side device has 0.3 V across it.
+     - blocks the leakage budget
+     - The middle node is G, which follows RAMP.
+     - ``rampleak`` bench at RAMP = 0, VREF/2 and VREF.
+   * - 18
+     - The reset was sized at ss, -40 C, but ss, 85 C, 1.08 V with bcs
+       passives has the largest trimmed C and a higher on-resistance.
+     - erodes drift at that crossing
+     - The pair is sized for 23.8 pF to 0.3 mV in 150 ns at the worse of the
+       two.
+     - ``caparray`` bench at ss_cold_bcs and ss_hot_bcs (``make crossings``).
+   * - 19
+     - With the coarse pairs six switches conduct and the switched section
+       spans up to 80 mV, so a switch sized at 25 mV reads more than 60 ohm.
+     - erodes supply margin
+     - Every NMOS switch is checked at the source voltage it sees. The 16 um
+       switch reads 56.5 ohm at slow with 79 mV on its source.
+     - ``rnet`` bench (``switch_ohm``, ``switch_source_mv``); row
+       ``supply_sensitivity``.
+   * - 20
+     - A frequency search anchored at the nominal TC code misses on a
+       split-sheet die, because each exchanged unit also changes R.
+     - blocking (trimmed_freq on such dies)
+     - The search is anchored to the 27 C reading at the picked code, moved
+       to the corrected code by the network's own ratio.
+     - ``tests/test_trim.py`` (split-sheet dies); ``make trim-split``.
+   * - 21
+     - The coarse and fine codes give 44 slopes, not 46.
+     - minor
+     - The trim builds its index from the measured R(T) of all 48 codes.
+     - ``tests/test_trim.py`` (``test_codes_cover_44_slopes``); ``rnet``
+       bench.

@@ -131,3 +131,51 @@ keeps options as shell variables. The bench writes `option temp=-40` and calls
 its loop variable `celsius`. An `if` line also does not expand `{$var}`
 inside a vector name, so the value is copied into a plain vector with `let`
 first.
+
+## RAMP follower with a PMOS input pair
+
+The first follower for the guard node G was a two-stage amplifier with a PMOS
+input pair and NMOS loads. At ff, 85 C its offset at RAMP = 0 was 6.5 to
+8 mV, because the NMOS loads have only 0.05 to 0.1 V of VGS there and an
+early voltage near 2 V even at L 8 um, so they left saturation. The follower
+now lifts RAMP and G by matched PMOS source followers into a cascoded NMOS
+pair. Its systematic offset is -0.26 to +0.87 mV for RAMP between 50 mV and
+VREF at every corner, and it was stable only after a 1 Mohm rhigh went in
+series with its 100 fF Miller capacitor (35 to 39 degrees of margin without
+it, at least 58 with it).
+
+## Gate current of the tie switches
+
+With the gates of the switches that tie an off plate to RAMP driven to VDD,
+their gate current into RAMP was about 10 pA a device at the fast corner,
+180 pA with every bit off, which alone exceeded the 118 pA budget. Those gates
+now swing to TIE, a node about 0.5 V above G.
+
+## Guard node across the reset
+
+Three ways of handling G across the reset pulse failed in the `caparray`
+bench. Pulling G to VSS with the follower output forced high left G at
+-15 mV for 1.5 us after the pulse. Tying G to RAMP for 2.4 us after the pulse
+made RAMP supply G's own leakage, 154 pA. Tying G to RAMP through 200 kohm
+made the follower fight the tie and overshoot by 160 mV. The middle node of
+the reset pair is now G itself, so the pair pulls G down with RAMP, and the
+follower's output stage is preset to its RAMP = 0 bias during the pulse.
+
+## No ramp crossing with a comparator offset
+
+With mismatch, three of five trim samples at typical stopped with "no ramp
+crossing before the edge". Their comparators tripped about 2 mV below VREF,
+so with 160 ns of delay the ramp peaked just under VREF and never crossed it,
+and the delay was taken from that crossing. The delay is now taken from the
+ramp extended as a line through its crossings of 0.5 and 0.9 VREF, which
+gives the same figure on a ramp that crosses and a shorter one (down to
+negative) on a comparator that trips early.
+
+## Simulation time of the second circuit
+
+The guarded array and the string with coarse pairs roughly doubled the device
+count, and an oscillator transient of 330 us at typical went from 48 s to
+131 s of CPU time with the same number of solver iterations. Replacing the
+string by one resistor took a 100 us run from 44 s to 29 s, and replacing the
+array by a capacitor and one switch took it to 23 s, so the time is device
+evaluation. The trim now reads 4 periods per transient in place of 6.
