@@ -24,15 +24,18 @@ def worst(values, row):
     return max(values, key=abs)
 
 
-def limits(path):
-    """Row limits and units from the locked table, read as plain TOML."""
-    with open(path, "rb") as stream:
-        table = tomllib.load(stream)
-    return {spec["name"]: spec for spec in table["spec"]}
+def limits(*paths):
+    """Row limits and units from the locked table and the project's own rows, read as plain TOML."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+        rows.update({spec["name"]: spec for spec in table.get("spec", [])})
+    return rows
 
 
-def main(values_path, limits_path="signoff/tiltrim.limits.toml"):
-    rows = limits(limits_path)
+def main(values_path, limits_path="signoff/tiltrim.limits.toml", own_path="signoff/tiltrim.toml"):
+    rows = limits(limits_path, own_path)
     found = defaultdict(list)
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):

@@ -169,6 +169,13 @@ def test_estimate_keeps_the_tc_codes():
     assert (estimated.tcr, estimated.tc) == (2, -3)
 
 
+def test_negative_dead_time_scales_the_capacitance():
+    period = 1 / 32000.0
+    needed = codes.needed_capacitance(codes.NOMINAL, period, -0.1e-6)
+    expected = codes.capacitance(0, 102) * (1 / codes.TARGET_HZ + 0.1e-6) / (period + 0.1e-6)
+    assert needed == pytest.approx(expected, rel=1e-12)
+
+
 def test_dead_time_longer_than_the_period_fails():
     with pytest.raises(ValueError):
         codes.needed_capacitance(codes.NOMINAL, 1e-6, 2e-6)

@@ -32,8 +32,12 @@ def choose(needed):
 
 
 def needed_capacitance(codes, period, dead, target_hz=TARGET_HZ):
-    """Capacitance that moves the measured period to the target, with the dead time held."""
-    if not 0 <= dead < period:
+    """Capacitance that moves the measured period to the target, with the dead time held.
+
+    The dead time is the period less VREF over the ramp slope, so a comparator
+    that trips short of VREF can make it negative.
+    """
+    if not dead < min(period, 1 / target_hz):
         raise ValueError(f"dead time {dead:.4g} s does not fit in the period {period:.4g} s")
     return capacitance(codes.range, codes.fc) * (1 / target_hz - dead) / (period - dead)
 

@@ -4,6 +4,7 @@
 from . import clock, oscillator, sim
 
 SUPPLIES = (1.08, 1.2, 1.32)
+PERIODS = 4
 
 
 def main():
@@ -12,7 +13,7 @@ def main():
     print(f"codes: {chosen}")
     frequency, settle = {}, []
     for vdd in SUPPLIES:
-        figures = oscillator.run(f"vdd_{vdd:.2f}", chosen, vdd, temp, period_us=33.0)
+        figures = oscillator.run(f"vdd_{vdd:.2f}", chosen, vdd, temp, PERIODS, period_us=33.0)
         frequency[vdd] = figures["freq_hz"]
         settle.append(figures["settle_pct"])
         print(f"freq_{round(vdd * 100)}_hz = {frequency[vdd]:.7g}")
