@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test sim drift tables sizes netlists trim crossings trim-split signoff clean
+.PHONY: all venv test layout sim drift tables sizes netlists trim crossings trim-split signoff clean
 
 all: test
 
@@ -16,6 +16,10 @@ venv: .venv/ready
 
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core, one GDS a block, in build/gds
+layout: venv
+	$(PYTHON) layout/draw.py
 
 # the oscillator at one corner: frequency, current, dead time and a plot of RAMP and CLK
 sim: venv
