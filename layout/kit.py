@@ -57,12 +57,16 @@ def label(cell, metal, text, x0, y0, x1, y1):
     cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[metal][0], texttype=TEXT[metal][1]))
 
 
-def via(cell, x, y, lo, hi):
-    """Vias from metal lo up to metal hi, centred on (x, y), with 0.05 um of metal around each cut."""
+def via(cell, x, y, lo, hi, pad=0.29):
+    """Vias from metal lo up to metal hi, centred on (x, y), on square metal pads.
+
+    The default pad leaves 0.05 um around each cut. A pad of 0.38 um meets the
+    minimum metal area where nothing else is drawn on that level.
+    """
     for m in range(lo, hi):
         rect(cell, VIA[m], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for m in range(lo, hi + 1):
-        rect(cell, METAL[m], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        rect(cell, METAL[m], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
 def poly_contact(cell, x, y):
