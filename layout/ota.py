@@ -17,26 +17,26 @@ NROW = [
     ("XMH1", None, ["f1", "VSS"], ["ENB"]),
     ("XMH2", None, ["VSS", "f2"], ["ENB"]),
     ("SINK", {"XM3": (0, 3), "XM4": (1, 2)}, ["f1", "VSS", "f2", "VSS", "f1"], ["IBN"] * 4),
-    ("XMB", None, ["IBN", "VSS"], ["IBN"]),
-    ("XMNP", None, ["VCP", "VSS"], ["IBN"]),
-    ("XMA5", None, ["g5", "VSS"], ["f1"]),
-    ("XMA6", None, ["VSS", "g6"], ["f2"]),
-    ("XM5", None, ["d1", "f1"], ["g5"]),
-    ("XM6", None, ["f2", "OUT"], ["g6"]),
+    ("XMA5", None, ["VSS", "g5"], ["f1"]),
+    ("XM5", None, ["f1", "d1"], ["g5"]),
     ("XMH5", None, ["g5", "VSS"], ["ENB"]),
     ("XMH6", None, ["VSS", "g6"], ["ENB"]),
-    ("XMEN", None, ["ENB", "VSS"], ["EN"]),
+    ("XM6", None, ["OUT", "f2"], ["g6"]),
+    ("XMA6", None, ["g6", "VSS"], ["f2"]),
+    ("XMB", None, ["VSS", "IBN"], ["IBN"]),
+    ("XMNP", None, ["VSS", "VCP"], ["IBN"]),
+    ("XMEN", None, ["VSS", "ENB"], ["EN"]),
 ]
 PROW = [
-    ("XML5", None, ["g5", "VDD"], ["VCP"]),
+    ("XMEI", None, ["ENB", "VDD"], ["EN"]),
+    ("XMHP", None, ["VCP", "VDD"], ["EN"]),
+    ("XMPB", None, ["VDD", "VCP"], ["VCP"]),
+    ("XML5", None, ["VDD", "g5"], ["VCP"]),
     ("XMHD", None, ["d1", "VDD"], ["EN"]),
-    ("XM9", None, ["d1", "e1"], ["VCP"]),
+    ("XM9", None, ["e1", "d1"], ["VCP"]),
     ("LOAD", {"XM7": (0, 3), "XM8": (1, 2)}, ["e1", "VDD", "e2", "VDD", "e1"], ["d1"] * 4),
     ("XM10", None, ["e2", "OUT"], ["VCP"]),
-    ("XML6", None, ["VDD", "g6"], ["VCP"]),
-    ("XMPB", None, ["VCP", "VDD"], ["VCP"]),
-    ("XMHP", None, ["VCP", "VDD"], ["EN"]),
-    ("XMEI", None, ["ENB", "VDD"], ["EN"]),
+    ("XML6", None, ["g6", "VDD"], ["VCP"]),
 ]
 
 GAP = 1.5         # Activ to Activ between devices
@@ -44,8 +44,9 @@ PIN_Y = 0.25      # S/D via above the Activ's channel end
 GATE_Y = -0.33    # gate contact beyond the Activ's channel end
 STUB_X = -0.45    # gate contact of a short device, left of its Activ
 EDGE = 1.25       # first track from the Activ's channel end
-PITCH = 0.6       # tracks
+PITCH = 0.9       # tracks, spaced out to cut the coupling between long buses
 TIE_GAP = 0.8     # far end of the tallest Activ to its tie
+WELL_GAP = 3.0    # extra room beside the input pair for its well and the NMOS beyond
 
 
 def netlist():
@@ -66,7 +67,7 @@ def um(text):
 
 
 def sizes(name, split, strips, gates, devices):
-    """Kind, total w, l and fingers of one drawn device, checked against the schematic."""
+    """Body net, total w, l and fingers of one drawn device, checked against the schematic."""
     if split is None:
         (drain, gate, source, body), params = devices[name]
         assert sorted(strips) == sorted([drain, source]) and gates == [gate], name
@@ -115,8 +116,8 @@ class Row:
                 for xg, net in zip(xgate, gates):
                     self.pins.append((net, xg, GATE_Y, "gate"))
             x += ng * pitch + 0.3 + GAP
-            if name == "PAIR":
-                x += 3.0
+            if body not in ("VDD", "VSS"):
+                x += WELL_GAP
         self.right = x - GAP
         self.height = max(d["w"] for d in self.placed if d["body"] == rail)
 
@@ -210,18 +211,18 @@ def draw():
     box(prow, PSD, prow.placed[0]["ox"] - 0.18, -0.3, prow.right + 0.18, prow.height + 0.3)
 
     # pins, columns and tracks: NMOS columns on Metal2, PMOS columns on Metal4
+    # The pads below the column metal are stretched along the strip, to the
+    # minimum Metal1 and Metal2 area.
     for row, hi in ((nrow, 2), (prow, 4)):
         for net, x, y, kind in row.pins:
-            toward = 1 if kind == "sd" else -1
-            y0, y1 = (y - 0.145, y + 0.355) if toward > 0 else (y - 0.355, y + 0.145)
+            y0, y1 = (y - 0.145, y + 0.355) if kind == "sd" else (y - 0.355, y + 0.145)
             for m in range(1, hi):
                 box(row, METAL[m], x - 0.145, y0, x + 0.145, y1)
                 box(row, VIA[m], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             box(row, METAL[hi], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-            box(row, METAL[hi], x - 0.1, y, x + 0.1, -ytrack[net] if row is nrow else ytrack[net] - yp)
             yt = ytrack[net]
-            via_level = 2 if row is nrow else 3
-            rect(top, VIA[via_level], x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            box(row, METAL[hi], x - 0.1, y, x + 0.1, -yt if row is nrow else yt - yp)
+            rect(top, VIA[2 if row is nrow else 3], x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
             rect(top, METAL[hi], x - 0.145, yt - 0.145, x + 0.145, yt + 0.145)
     for track in tracks:
         for net, lo, hi in track:
@@ -231,6 +232,3 @@ def draw():
                 label(top, 3, net, lo - 0.145, y - 0.145, lo + 0.6, y + 0.145)
     return top
 
-
-if __name__ == "__main__":
-    draw()
