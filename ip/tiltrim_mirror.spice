@@ -79,10 +79,4 @@ XMSU PG pull nsu VSS sg13_lv_nmos w=0.3u l=5u ng=1 ad=0.102p as=0.102p pd=1.28u 
 * 30 us to bring it down across the cascode gates
 XMSC VCAS pull nsu VSS sg13_lv_nmos w=0.3u l=5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMSE nsu EN VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
-* wire loads
-* PG and VCAS run across the unit array and to the OTA
-CWPG PG VSS 40f
-CWCAS VCAS VSS 20f
-CWNR NR VSS 20f
 .ends tiltrim_mirror
