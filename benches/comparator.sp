@@ -125,6 +125,8 @@ let dtr = ($trs[3] - $trs[2])/0.12
 echo "offset_mv = $offset_mv"
 echo "td_ns = $tds[1]"
 echo "tr_ns = $trs[1]"
+let tdtr = $tds[1] + $trs[1]
+echo "td_tr_ns = $&tdtr"
 echo "dtd_dvdd_ns_per_v = $&dtd"
 echo "dtr_dvdd_ns_per_v = $&dtr"
 echo "idd_ua = $idd_ua"

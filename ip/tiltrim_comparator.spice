@@ -131,9 +131,4 @@ XL13N2 C1 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.8
 XL14P CLK CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  ; drives the 50 fF CLK load, 0.37 ns edges
 XL14N CLK CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; as XL14P
 
-* wire loads
-CW1 INN VSS 5f  ; about 50 um of route
-CW2 IOS VSS 3f  ; about 30 um of route
-CW3 RST VSS 10f  ; about 100 um of route
-CW4 CLK VSS 10f  ; about 100 um of route
 .ends
