@@ -15,29 +15,30 @@ PORTS = ["EN", "INP", "INN", "ICMP", "IOS", "CLK", "RST"]
 # The input pair is split in halves and placed A B B A; LVS merges each pair of halves.
 SPLIT = {"XM1": ["XM1A", "XM1B"], "XM2": ["XM2A", "XM2B"]}
 
-NROW = [
-    "XMB3", "XMB0", "XMB1", "XMB1C",
-    "XH0", "XH1", "XM3", "XM4", "XH2", "XM5", "XM5C", "XM8", "XM10",
-    "XL1N", "XL2N", "XL0N",
-    "XL5N1", "XL5N2", "XL6N1", "XL6N2", "XL7N1", "XL7N2",
-    "XL8N1", "XL8N2", "XL8N3", "XL9N1", "XL9N2", "XL9N3", "XL10N",
-    "XL11N1", "XL11N2", "XL12N", "XL13N1", "XL13N2", "XL14N",
-    "XL3N", "XL4N", "XN10", "XN8", "XN5C", "XN5", "XH5", "XN4", "XN3", "XH4", "XH3", "XMS0",
-]
-PROW = [
-    "XMB4", "XMB2",
-    "XM0", "XM1A", "XM2A", "XM2B", "XM1B", "XM6", "XM9", "XM7",
-    "XL1P", "XL2P", "XL0P",
-    "XL5P1", "XL5P2", "XL6P1", "XL6P2", "XL7P1", "XL7P2",
-    "XL8P1", "XL8P2", "XL8P3", "XL9P1", "XL9P2", "XL9P3", "XL10P",
-    "XL11P1", "XL11P2", "XL12P", "XL13P1", "XL13P2", "XL14P",
-    "XL3P", "XL4P", "XN9", "XN7", "XN6", "XN2", "XN1", "XN0",
+# Sections, each an NMOS and a PMOS group that start at the same x, in signal order.
+SECTIONS = [
+    (["XMB3", "XMB0", "XMB1", "XMB1C"], ["XMB4", "XMB2"]),
+    (["XH0", "XH1", "XM3", "XM4", "XH2"], ["XM0", "XM1A", "XM2A", "XM2B", "XM1B"]),
+    (["XM5", "XM5C"], ["XM6", "XM9"]),
+    (["XM8", "XM10"], ["XM7"]),
+    (["XL1N", "XL2N"], ["XL1P", "XL2P"]),
+    (["XL0N"], ["XL0P"]),
+    (["XL5N1", "XL5N2", "XL6N1", "XL6N2", "XL7N1", "XL7N2"],
+     ["XL5P1", "XL5P2", "XL6P1", "XL6P2", "XL7P1", "XL7P2"]),
+    (["XL8N1", "XL8N2", "XL8N3", "XL9N1", "XL9N2", "XL9N3"],
+     ["XL8P1", "XL8P2", "XL8P3", "XL9P1", "XL9P2", "XL9P3"]),
+    (["XL11N1", "XL11N2", "XL12N", "XL13N1", "XL13N2", "XL14N"],
+     ["XL11P1", "XL11P2", "XL12P", "XL13P1", "XL13P2", "XL14P"]),
+    (["XL10N", "XL4N", "XL3N"], ["XL10P", "XL4P", "XL3P"]),
+    (["XN10", "XN8", "XN5C", "XN5"], ["XN9", "XN7", "XN6"]),
+    (["XH5", "XN4", "XN3", "XH4", "XH3", "XMS0"], ["XN2", "XN0", "XN1"]),
 ]
 
 PITCH = 0.5       # columns and tracks: 0.29 um via pads at 0.21 um space
 GATE_Y = 0.40     # gate contact above the Activ, clear of the S/D Metal1 by 0.27 um
 PIN_Y = -0.15     # S/D via, inside the Activ at its channel end
-EDGE = 1.2        # first track from the last pin of a row
+EDGE_N = 0.5      # first track above the NMOS gate contacts, which have no Metal3
+EDGE_P = 0.65     # first track below the PMOS gate contacts, clear of their Metal3 pads
 
 
 def netlist():
@@ -71,54 +72,65 @@ def shapes(cell, layer):
 class Row:
     """One row of transistors in local coordinates: the channel is towards +y, every Activ ends at y = 0."""
 
-    def __init__(self, kind, order, devices):
+    def __init__(self, kind, devices):
         self.kind = kind
+        self.devices = devices
         self.placed = []
         self.pins = []
         self.bottom = 0.0
-        activ_right, metal_right = -1e9, -1e9
-        for name in order:
-            model, (drain, gate, source, _), params = devices[name]
-            cell = device(kind, w=params["w"], l=params["l"], ng=int(params["ng"]))
-            (ax0, ay0), (ax1, ay1) = gdstk.Polygon(
-                [(x, y) for box in shapes(cell, ACTIV) for x, y in box]).bounding_box()
-            strips = sorted(shapes(cell, METAL[1]), key=lambda b: b[0][0])
-            xs = (strips[0][0][0] + strips[0][1][0]) / 2
-            xd = (strips[-1][0][0] + strips[-1][1][0]) / 2
-            (px0, _), (px1, _) = shapes(cell, GATPOLY)[0]
-            xg = (px0 + px1) / 2
+        self.activ_right = self.metal_right = None
 
-            # power on the left strip, so it drops straight to the rail
-            left, right = (source, drain) if drain not in POWER else (drain, source)
-            nets = {xs: left, xd: right}
+    def frontier(self):
+        """The least x of the next device's first column."""
+        return 0.0 if self.metal_right is None else max(self.activ_right + 0.45, self.metal_right + PITCH)
 
-            # gate column: over the gate if it fits, else on a strip with the same net or a free strip
-            if gate in (left, right):
-                gcol = xs if gate == left else xd
-            elif xg - xs >= PITCH and xd - xg >= PITCH:
-                gcol = xg
-            elif left in POWER:
-                gcol = xs
-            else:
-                gcol = xd + PITCH
-            columns = sorted({x for x, n in nets.items() if n not in POWER} | {gcol})
-            metal = sorted(set(columns) | {xs, xd})
+    def add(self, name, start):
+        model, (drain, gate, source, _), params = self.devices[name]
+        cell = device(self.kind, w=params["w"], l=params["l"], ng=int(params["ng"]))
+        (ax0, ay0), (ax1, ay1) = gdstk.Polygon(
+            [(x, y) for box in shapes(cell, ACTIV) for x, y in box]).bounding_box()
+        strips = sorted(shapes(cell, METAL[1]), key=lambda b: b[0][0])
+        xs = (strips[0][0][0] + strips[0][1][0]) / 2
+        xd = (strips[-1][0][0] + strips[-1][1][0]) / 2
+        (px0, _), (px1, _) = shapes(cell, GATPOLY)[0]
+        xg = (px0 + px1) / 2
 
-            ox = snap(max(activ_right + 0.3 - ax0, metal_right + PITCH - metal[0])) if self.placed else 0.0
-            dy = -ay1
-            activ_right = ox + ax1
-            metal_right = ox + metal[-1]
-            self.bottom = min(self.bottom, ay0 + dy)
-            self.placed.append(dict(name=name, cell=cell, ox=ox, dy=dy, xs=ox + xs, xd=ox + xd, xg=ox + xg,
-                                    gcol=ox + gcol, lpoly=px1 - px0, nets=nets, gate=gate,
-                                    strips=[(ox + b[0][0], ox + b[1][0], b[0][1] + dy, net)
-                                            for b, net in ((strips[0], left), (strips[-1], right))]))
-            for x, n in nets.items():
-                if n not in POWER and n != gate:
-                    self.pins.append((n, ox + x, PIN_Y))
-            if gate not in POWER:
-                self.pins.append((gate, ox + gcol, PIN_Y if gate in (left, right) else GATE_Y))
-        self.right = max(activ_right, metal_right)
+        # power on the left strip, so it drops straight to the rail
+        left, right = (source, drain) if drain not in POWER else (drain, source)
+        nets = {xs: left, xd: right}
+
+        # gate column: over the gate if it fits, else on a strip with the same net or a free strip
+        if gate in (left, right):
+            gcol = xs if gate == left else xd
+        elif xg - xs >= PITCH and xd - xg >= PITCH:
+            gcol = xg
+        elif left in POWER:
+            gcol = xs
+        else:
+            gcol = xd + PITCH
+        columns = sorted({x for x, n in nets.items() if n not in POWER} | {gcol})
+        metal = sorted(set(columns) | {xs, xd})
+
+        ox = start - metal[0]
+        if self.placed:
+            ox = max(ox, self.activ_right + 0.3 - ax0, self.metal_right + PITCH - metal[0])
+        ox = snap(ox)
+        dy = -ay1
+        self.activ_right = ox + ax1
+        self.metal_right = ox + metal[-1]
+        self.bottom = min(self.bottom, ay0 + dy)
+        self.placed.append(dict(name=name, cell=cell, ox=ox, dy=dy, xs=ox + xs, xd=ox + xd, xg=ox + xg,
+                                gcol=ox + gcol, lpoly=px1 - px0, nets=nets, gate=gate,
+                                strips=[(ox + b[0][0], ox + b[1][0], b[0][1] + dy, net)
+                                        for b, net in ((strips[0], left), (strips[-1], right))]))
+        for x, n in nets.items():
+            if n not in POWER and n != gate:
+                self.pins.append((n, ox + x, PIN_Y))
+        if gate not in POWER:
+            self.pins.append((gate, ox + gcol, PIN_Y if gate in (left, right) else GATE_Y))
+
+    def finish(self):
+        self.right = max(self.activ_right, self.metal_right)
         self.rail = self.bottom - 0.45 - 0.36
 
 
@@ -130,6 +142,7 @@ def channel(pins):
         spans[net] = (min(lo, x), max(hi, x))
     tracks = []
     for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+        hi = max(hi, lo + 0.5)
         for track in tracks:
             if lo >= track[-1][2] + PITCH + 0.1:
                 track.append((net, lo, hi))
@@ -141,10 +154,17 @@ def channel(pins):
 
 def draw():
     devices = netlist()
-    assert sorted(NROW + PROW + ["XCOS", "XCPB"]) == sorted(devices), "placement lists the schematic's devices"
+    names = [name for section in SECTIONS for group in section for name in group]
+    assert sorted(names + ["XCOS", "XCPB"]) == sorted(devices), "placement lists the schematic's devices"
     top = gdstk.Cell("tiltrim_comparator")
-    nrow = Row("nmos", NROW, devices)
-    prow = Row("pmos", PROW, devices)
+    nrow, prow = Row("nmos", devices), Row("pmos", devices)
+    for ngroup, pgroup in SECTIONS:
+        start = max(nrow.frontier(), prow.frontier())
+        for row, group in ((nrow, ngroup), (prow, pgroup)):
+            for name in group:
+                row.add(name, start)
+    nrow.finish()
+    prow.finish()
 
     # cap columns beyond both rows
     xend = max(nrow.right, prow.right) + 1.0
@@ -159,8 +179,8 @@ def draw():
     ytrack = {}
     for i, track in enumerate(tracks):
         for net, lo, hi in track:
-            ytrack[net] = yn + GATE_Y + EDGE + i * PITCH
-    yp = yn + GATE_Y + EDGE + (len(tracks) - 1) * PITCH + EDGE + GATE_Y
+            ytrack[net] = yn + GATE_Y + EDGE_N + i * PITCH
+    yp = yn + GATE_Y + EDGE_N + (len(tracks) - 1) * PITCH + EDGE_P + GATE_Y
 
     def ymap(row, y):
         return yn + y if row is nrow else yp - y
@@ -216,7 +236,11 @@ def draw():
     for track in tracks:
         for net, lo, hi in track:
             y = ytrack[net]
-            rect(top, METAL[3], lo - 0.145, y - 0.145, hi + 0.145, y + 0.145)
+            rect(top, METAL[3], lo - 0.1, y - 0.1, hi + 0.1, y + 0.1)
+            xs = sorted(x for n, x in pins if n == net)
+            for a, b in zip(xs, xs[1:]):
+                if b - a < 0.6:
+                    rect(top, METAL[3], a, y - 0.145, b, y + 0.145)
             if net in PORTS:
                 label(top, 3, net, lo - 0.145, y - 0.145, lo + 0.345, y + 0.145)
 
