@@ -1,7 +1,6 @@
 """tiltrim_comparator: an NMOS row, a Metal3 channel, a PMOS row and the two cmims at the right end."""
 import math
 import os
-import re
 
 import gdstk
 
@@ -9,6 +8,8 @@ from kit import ACTIV, GATPOLY, METAL, NWELL, PSD, device, label, poly_contact, 
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "tiltrim_comparator.spice")
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+TV1_HALF = 0.21 + 0.42   # TopVia1 with its TopMetal1 enclosure
+TM1_WIDTH = 1.64
 POWER = ("VDD", "VSS")
 PORTS = ["EN", "INP", "INN", "ICMP", "IOS", "CLK", "RST"]
 
@@ -85,7 +86,7 @@ class Row:
         return 0.0 if self.metal_right is None else max(self.activ_right + 0.45, self.metal_right + PITCH)
 
     def add(self, name, start):
-        model, (drain, gate, source, _), params = self.devices[name]
+        _, (drain, gate, source, _), params = self.devices[name]
         cell = device(self.kind, w=params["w"], l=params["l"], ng=int(params["ng"]))
         (ax0, ay0), (ax1, ay1) = gdstk.Polygon(
             [(x, y) for box in shapes(cell, ACTIV) for x, y in box]).bounding_box()
@@ -208,7 +209,7 @@ def draw():
 
     # rails with their ties
     xleft = min(d["ox"] for row in (nrow, prow) for d in row.placed) - 0.5
-    xright = xend + 9.5
+    xright = xend + 2.0 + max(float(devices[c][2]["w"].rstrip("u")) for c in ("XCOS", "XCPB")) + 1.7
     tap(top, "p", xleft, ymap(nrow, nrow.rail), xright, ymap(nrow, nrow.rail + 0.36))
     tap(top, "n", xleft, ymap(prow, prow.rail + 0.36), xright, ymap(prow, prow.rail))
     label(top, 1, "VSS", xleft + 0.2, ymap(nrow, nrow.rail) + 0.02, xleft + 1.2, ymap(nrow, nrow.rail + 0.36) - 0.02)
@@ -237,8 +238,9 @@ def draw():
         for net, lo, hi in track:
             y = ytrack[net]
             rect(top, METAL[3], lo - 0.1, y - 0.1, hi + 0.1, y + 0.1)
-            xs = sorted(x for n, x in pins if n == net)
-            for a, b in zip(xs, xs[1:]):
+            # fill the notch between two close pads
+            columns = sorted(x for n, x in pins if n == net)
+            for a, b in zip(columns, columns[1:]):
                 if b - a < 0.6:
                     rect(top, METAL[3], a, y - 0.145, b, y + 0.145)
             if net in PORTS:
@@ -257,8 +259,8 @@ def draw():
         yc = oy + (ty0 + ty1) / 2
         x = capcol[plate]
         for i in range(3):
-            stack(top, capx + 1.5 + i * 2.0, rail_y, 1, 5, along=1.0)
-        rect(top, TOPMETAL1, x - 0.63, yc - 0.82, capx - mx0 + tx0 + 0.5, yc + 0.82)
+            stack(top, capx + 1.5 + i * 2.0, rail_y, 1, 5, size=(1.0, 0.29))
+        rect(top, TOPMETAL1, x - TV1_HALF, yc - TM1_WIDTH / 2, capx - mx0 + tx0 + 0.5, yc + TM1_WIDTH / 2)
         rect(top, TOPVIA1, x - 0.21, yc - 0.21, x + 0.21, yc + 0.21)
         rect(top, METAL[5], x - 0.31, yc - 0.31, x + 0.31, yc + 0.31)
         via(top, x, yc, 4, 5)
@@ -267,11 +269,8 @@ def draw():
     return top
 
 
-def stack(cell, x, y, lo, hi, along=0.52):
+def stack(cell, x, y, lo, hi, size=(0.29, 0.52)):
     """Vias from metal lo to hi; the inner pads are stretched to the minimum metal area."""
     via(cell, x, y, lo, hi)
     for m in range(lo + 1, hi):
-        if along > 0.6:
-            rect(cell, METAL[m], x - along / 2, y - 0.145, x + along / 2, y + 0.145)
-        else:
-            rect(cell, METAL[m], x - 0.145, y - along / 2, x + 0.145, y + along / 2)
+        rect(cell, METAL[m], x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
