@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test layout sim drift tables sizes netlists trim crossings trim-split signoff clean
+.PHONY: all venv test layout rules picture sim drift tables sizes netlists trim crossings trim-split signoff clean
 
 all: test
 
@@ -20,6 +20,14 @@ test: venv
 # the drawn core, one GDS a block, in build/gds
 layout: venv
 	$(PYTHON) layout/draw.py
+
+# LU.b and the wide-line spaces on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py $(addprefix build/gds/,$(addsuffix .gds,tiltrim_ota tiltrim_comparator tiltrim_mirror tiltrim_rnet))
+
+# picture of the drawn core
+picture: layout
+	$(PYTHON) layout/picture.py doc/core.png
 
 # the oscillator at one corner: frequency, current, dead time and a plot of RAMP and CLK
 sim: venv
@@ -45,15 +53,24 @@ trim: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # each block's shortest bench at the corners beyond the three of the sign-off
+# The benches run side by side, each over the corners in turn, because two
+# runs of one bench share a folder. The headroom bench reads device
+# operating points, which only the schematic keeps.
 CROSSINGS := ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_low tt_rwcs_cbcs tt_rbcs_cwcs
-crossings: venv
-	mkdir -p build && : > build/crossings.log
+CROSSING_BENCHES := rnet caparray comparator mirror v2i disabled osc headroom
+crossings: venv layout
+	mkdir -p build/crossings
+	status=0; $(MAKE) -j4 $(addprefix crossing-,$(CROSSING_BENCHES)) || status=1; \
+	cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))) > build/crossings.log; \
+	grep -h "^[a-z_0-9]* [a-z_0-9]*: \|failed" build/crossings.log; exit $$status
+
+crossing-%:
+	: > build/crossings/$*.log
 	status=0; for corner in $(CROSSINGS); do \
-	  for bench in rnet caparray comparator mirror v2i disabled osc; do \
-	    PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	      >> build/crossings.log 2>&1 || { echo "$$bench at $$corner failed" >> build/crossings.log; status=1; }; \
-	  done; \
-	done; cat build/crossings.log; exit $$status
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $* --corner $$corner --samples 0 \
+	    $(if $(filter headroom,$*),--schematic) >> build/crossings/$*.log 2>&1 \
+	    || { echo "$* at $$corner failed" >> build/crossings/$*.log; status=1; }; \
+	done; exit $$status
 
 # the trim on dies whose rsil and rhigh moved apart
 trim-split: venv

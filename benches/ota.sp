@@ -41,6 +41,7 @@ Vdiff inp_dut inp_base 0
 
 .control
 set num_threads=1
+option klu
 set margin = 1000
 
 * nominal supply, then the bottom of a 50 mVpp ripple

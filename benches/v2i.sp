@@ -48,6 +48,8 @@ CWpg pg 0 10f
 
 .control
 set num_threads=1
+* KLU solves the extracted blocks' coupled matrix three times faster than Sparse
+option klu
 op
 let vhigh = v(vsup)
 set vhigh = $&vhigh

@@ -179,3 +179,46 @@ count, and an oscillator transient of 330 us at typical went from 48 s to
 string by one resistor took a 100 us run from 44 s to 29 s, and replacing the
 array by a capacitor and one switch took it to 23 s, so the time is device
 evaluation. The trim now reads 4 periods per transient in place of 6.
+
+## Via pads under the minimum metal area
+
+The first drawn blocks failed M1.d, M2.d and M3.d wherever a via pad stood
+alone, most of all the inner pads of a stacked via, because a 0.29 um square
+pad holds only 0.084 um^2. The stacks now use 0.38 um pads (or pads stretched
+to 0.29 x 0.5 um), and a Metal1 pad on a narrow diffusion reaches past the
+Activ. Missing end pads where a vertical wire leaves a via (M2.c1, M4.c1)
+were fixed the same way.
+
+## PMOS gate cut from its contact
+
+In the resistor network the poly leg from each minimum PMOS switch up to its
+gate contact started 0.05 um above the PCell's poly, so the gate floated.
+DRC reported it as Gat.e and Gat.b, and LVS as six code ports each missing a
+PMOS gate. The leg now starts inside the PCell's poly.
+
+## Oversized Via2 in the mirror
+
+Two VDD lines of the mirror 0.1 to 0.4 um apart had Via2 cuts that overlapped
+into one oversized cut (V2.a). Lines of one net now share an x position
+exactly or keep the full 0.5 um pitch.
+
+## Comparator delay after extraction
+
+The first drawn comparator ordered its NMOS and PMOS rows independently, so
+nets ran 10 to 20 um along 15 channel tracks and the current-starved nodes
+carried 10 to 12 fF each. It read t_d + t_r of 637 ns at the slow corner
+against 610 ns. Sections aligned across both rows, tracks moved closer to the
+rows and 0.2 um tracks cut the wiring from 314 fF to 210 fF and the delay to
+412 ns at slow (comparator bench, extracted).
+
+## Mirror bench servo in a false state
+
+The first mirror bench set PG with an unclamped servo, and the operating
+point settled at PG = -107 V, where gate tunnelling reverses the current in
+NR. The servo is now clamped between 0.2 V and VDD - 0.2 V.
+
+## Mirror row judged at typical only
+
+A row with `samples = 5` runs its mismatch samples at the typical corner
+alone, so the mirror ratio row first left slow and fast unsimulated. It now
+names its three corners.
