@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test layout rules picture sim drift tables sizes netlists trim crossings trim-split signoff clean
+.PHONY: all venv test layout rules picture sim drift tables sizes netlists trim crossings steady trim-split signoff clean
 
 all: test
 
@@ -54,13 +54,13 @@ trim: venv
 
 # each block's shortest bench at the corners beyond the three of the sign-off
 # The benches run side by side, each over the corners in turn, because two
-# runs of one bench share a folder. The headroom bench reads device
+# runs of one bench share a folder. The headroom and rnet benches read device
 # operating points, which only the schematic keeps.
 CROSSINGS := ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_low tt_rwcs_cbcs tt_rbcs_cwcs
 CROSSING_BENCHES := rnet caparray comparator mirror v2i disabled osc headroom
 crossings: venv layout
 	mkdir -p build/crossings
-	status=0; $(MAKE) -j4 $(addprefix crossing-,$(CROSSING_BENCHES)) || status=1; \
+	status=0; $(MAKE) -k -j4 $(addprefix crossing-,$(CROSSING_BENCHES)) || status=1; \
 	cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES))) > build/crossings.log; \
 	grep -h "^[a-z_0-9]* [a-z_0-9]*: \|failed" build/crossings.log; exit $$status
 
@@ -68,9 +68,17 @@ crossing-%:
 	: > build/crossings/$*.log
 	status=0; for corner in $(CROSSINGS); do \
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $* --corner $$corner --samples 0 \
-	    $(if $(filter headroom,$*),--schematic) >> build/crossings/$*.log 2>&1 \
+	    $(if $(filter headroom rnet,$*),--schematic) >> build/crossings/$*.log 2>&1 \
 	    || { echo "$* at $$corner failed" >> build/crossings/$*.log; status=1; }; \
 	done; exit $$status
+
+# 1.5 ms at the fast corner's trimmed codes, against the trim bench's window
+STEADY_CODES ?= 0,5,3,15
+steady: venv layout
+	mkdir -p build
+	TILTRIM_CODES=$(STEADY_CODES) PATH=$(CURDIR)/.venv/bin:$$PATH \
+	  signoff sim benches/crossings.toml steady --corner fast --samples 0 > build/steady.log 2>&1; \
+	  status=$$?; cat build/steady.log; exit $$status
 
 # the trim on dies whose rsil and rhigh moved apart
 trim-split: venv

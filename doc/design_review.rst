@@ -7,7 +7,8 @@ kit's model files, with the fix now in the design and the bench or run that
 covers it. A second reading of the plan added cases 9 to 13. The netlists
 and waveforms of the first circuit were then read, and the plan was changed
 and reviewed again by a reader who had no part in the change. Cases 14 to 21
-come from that.
+come from that. Cases 22 to 28 come from the layout of the analog core and
+its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +111,13 @@ come from that.
      - The sign-off simulates only the schematic, so a wiring error or
        parasitics in the drawn core would pass trimmed_freq and drift.
      - blocking (trimmed_freq, drift)
-     - Not built yet. The core gets a configuration of kind analog, and the
-       trim bench moves to its extracted netlist.
-     - Listed in ``signoff/pending`` (``layout_core``).
+     - The OTA, mirror, resistor network and comparator are drawn, each with
+       a configuration of kind analog (DRC, LVS, extraction and one row), and
+       every bench of the oscillator, the trim among them, runs on their
+       extracted netlists. The capacitor array is still a schematic.
+     - ``signoff/tiltrim_*.toml``; rows ``trimmed_freq`` and ``drift`` of
+       ``signoff/tiltrim.toml``; ``layout_caparray`` in
+       ``signoff/pending``.
    * - 12
      - A model anchored to the 27 C transistor frequency scales a wrong
        block parameter away, so the agreement row reads near zero.
@@ -125,9 +130,10 @@ come from that.
      - With no script of the project's own for LU.b and the wide-line spaces,
        a deck that omits either rule lets a latch-up risk ship.
      - blocking (release)
-     - Not built yet. A short script measures both rules on the drawn GDS
-       beside the kit's deck.
-     - Listed in ``signoff/pending`` (``layout_rule_script``).
+     - ``layout/rules.py`` measures both rules on the drawn GDS beside the
+       kit's deck and fails on any violation.
+     - ``make rules`` in CI; ``tests/test_rules.py`` on one clean layout and
+       one with each violation.
    * - 14
      - At ff, 1.32 V, 85 C the period was still moving by 16 ppm a period
        after 48 periods, so the trim read the die off a moving period. The
@@ -193,3 +199,63 @@ come from that.
      - The trim builds its index from the measured R(T) of all 48 codes.
      - ``tests/test_trim.py`` (``test_codes_cover_44_slopes``); ``rnet``
        bench.
+   * - 22
+     - An 8:1 mirror drawn as a row of units turns a linear gradient of VT
+       across the array into a ratio error of the order of the gradient
+       times the array's length.
+     - erodes trimmed_freq over temperature
+     - The units form a 5 x 5 array with the ramp unit in the centre, the 8
+       pass units around it and a ring of dummies, each cascode beside its
+       unit.
+     - Row ``mirror_ratio`` of ``signoff/tiltrim_mirror.toml`` (extracted,
+       5 samples at each corner).
+   * - 23
+     - rsil and rhigh drawn in two separate fields see different gradients,
+       so the TC1 of the mix differs from the simulated one.
+     - erodes drift
+     - The five fixed rhigh pairs stand between the fixed rsil groups and
+       each switched pair's rhigh beside its rsil, with dummy columns at
+       both ends.
+     - ``signoff/tiltrim_rnet.toml`` (DRC, LVS, ``switch_resistance``);
+       rows ``drift`` and ``trimmed_freq`` with the trim on the extracted
+       network.
+   * - 24
+     - An offset of the OTA input pair or its loads is an error of VREF
+       across the string, which moves with temperature.
+     - erodes drift
+     - The input pair, the folding sinks and the PMOS loads are each drawn
+       A B B A.
+     - Row ``ota_gain`` of ``signoff/tiltrim_ota.toml``; the ``v2i`` and
+       ``osc`` benches on the extracted OTA.
+   * - 25
+     - N+ Activ of the switch rows and bias rows more than 20 um from a
+       substrate tie (LU.b), or a wide line at the plain space.
+     - blocking (latch-up, yield)
+     - Substrate tie strips run along every NMOS row; wide lines keep
+       their own spaces.
+     - ``layout/rules.py`` in CI on the four blocks, and its cases in
+       ``tests/test_rules.py``; the kit's DRC deck in each block's
+       configuration.
+   * - 26
+     - The comparator's current-starved nodes are slow, so its routing
+       capacitance adds to t_d + t_r, which the dead-time budget holds.
+     - erodes dead_time
+     - The NMOS and PMOS rows are built in sections aligned across the
+       channel, with short 0.2 um tracks (210 fF of wiring in all).
+     - Row ``comparator_delay`` of ``signoff/tiltrim_comparator.toml``;
+       row ``dead_time``.
+   * - 27
+     - A pass unit of the mirror drawn onto the wrong net passes DRC and
+       moves the ratio by one unit in eight.
+     - blocking
+     - LVS of the block against its schematic.
+     - Planted fault ``tests/faults/mirror_unit_net.patch``, caught by LVS
+       of ``signoff/tiltrim_mirror.toml``.
+   * - 28
+     - The extracted coupling capacitors fill in the sparse matrix, and the
+       ``v2i`` bench (48 operating points and AC sweeps) went from 2 to
+       about 30 minutes at typical with the Sparse solver.
+     - CI time
+     - The loop benches run KLU, 44 s at typical with the extracted core
+       and the same phase margin to 0.01 degree.
+     - ``v2i`` bench time in the CI log.

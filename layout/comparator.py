@@ -4,6 +4,7 @@ import os
 
 import gdstk
 
+import kit
 from kit import ACTIV, GATPOLY, METAL, NWELL, PSD, device, label, poly_contact, rect, tap, via
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "tiltrim_comparator.spice")
@@ -44,15 +45,7 @@ EDGE_P = 0.65     # first track below the PMOS gate contacts, clear of their Met
 
 def netlist():
     """Devices of the schematic: name -> (model, nets, params)."""
-    devices = {}
-    for line in open(SPICE):
-        fields = line.split(";")[0].split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        params = dict(f.split("=") for f in fields if "=" in f)
-        words = [f for f in fields[1:] if "=" not in f]
-        model, nets = words[-1], words[:-1]
-        devices[fields[0]] = (model, nets, params)
+    devices = kit.schematic(SPICE)
     for name, halves in SPLIT.items():
         model, nets, params = devices.pop(name)
         width = float(params["w"].rstrip("u")) / len(halves)
@@ -135,24 +128,6 @@ class Row:
         self.rail = self.bottom - 0.45 - 0.36
 
 
-def channel(pins):
-    """Left-edge track assignment of the nets from their pins (net, x)."""
-    spans = {}
-    for net, x in pins:
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    tracks = []
-    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-        hi = max(hi, lo + 0.5)
-        for track in tracks:
-            if lo >= track[-1][2] + PITCH + 0.1:
-                track.append((net, lo, hi))
-                break
-        else:
-            tracks.append([(net, lo, hi)])
-    return tracks
-
-
 def draw():
     devices = netlist()
     names = [name for section in SECTIONS for group in section for name in group]
@@ -171,7 +146,7 @@ def draw():
     xend = max(nrow.right, prow.right) + 1.0
     capcol = {"IOS": xend, "PB": xend + 0.6}
     pins = [(n, x) for n, x, _ in nrow.pins + prow.pins] + list(capcol.items())
-    tracks = channel(pins)
+    tracks = kit.pack(pins, PITCH + 0.1, least=0.5)
 
     # Tracks with more PMOS pins sit higher, which shortens the columns.
     pnets = {n for n, _, _ in prow.pins}

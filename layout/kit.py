@@ -100,3 +100,37 @@ def tap(cell, kind, x0, y0, x1, y1):
         else:
             cx, cy = (x0 + x1) / 2 - 0.08, y0 + a
         rect(cell, CONT, cx, cy, cx + 0.16, cy + 0.16)
+
+
+def schematic(path):
+    """Devices of a hand-written subcircuit: name -> (model, nets, params)."""
+    devices = {}
+    for line in open(path):
+        fields = line.split(";")[0].split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        params = dict(f.split("=") for f in fields if "=" in f)
+        words = [f for f in fields[1:] if "=" not in f]
+        devices[fields[0]] = (words[-1], words[:-1], params)
+    return devices
+
+
+def pack(pins, gap, least=0.0):
+    """Nets packed onto channel tracks by their left ends, gap apart on a track.
+
+    pins holds (net, x) pairs; each net spans its pins, at least least long.
+    """
+    spans = {}
+    for net, x in pins:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    tracks = []
+    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+        hi = max(hi, lo + least)
+        for track in tracks:
+            if lo >= track[-1][2] + gap:
+                track.append((net, lo, hi))
+                break
+        else:
+            tracks.append([(net, lo, hi)])
+    return tracks

@@ -3,6 +3,7 @@ import os
 
 import gdstk
 
+import kit
 from kit import GATPOLY, METAL, NWELL, PSD, VIA, device, label, poly_contact, rect, tap
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "tiltrim_ota.spice")
@@ -51,15 +52,7 @@ WELL_GAP = 3.0    # extra room beside the input pair for its well and the NMOS b
 
 def netlist():
     """Devices of the schematic: name -> (nets, params)."""
-    devices = {}
-    for line in open(SPICE):
-        fields = line.split(";")[0].split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        params = dict(f.split("=") for f in fields if "=" in f)
-        nets = [f for f in fields[1:] if "=" not in f][:-1]
-        devices[fields[0]] = (nets, params)
-    return devices
+    return {name: (nets, params) for name, (_, nets, params) in kit.schematic(SPICE).items()}
 
 
 def um(text):
@@ -122,23 +115,6 @@ class Row:
         self.height = max(d["w"] for d in self.placed if d["body"] == rail)
 
 
-def tracks_of(pins):
-    """Nets packed onto channel tracks by their left ends."""
-    spans = {}
-    for net, x in pins:
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    tracks = []
-    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for track in tracks:
-            if lo >= track[-1][2] + PITCH + 0.3:
-                track.append((net, lo, hi))
-                break
-        else:
-            tracks.append([(net, lo, hi)])
-    return tracks
-
-
 def draw():
     devices = netlist()
     drawn = [n for row in (NROW, PROW) for name, split, _, _ in row for n in (split or [name])]
@@ -148,7 +124,7 @@ def draw():
     prow = Row(PROW, devices, "VDD")
 
     # channel between the rows, PMOS-heavy tracks on top
-    tracks = tracks_of([(n, x) for row in (nrow, prow) for n, x, _, _ in row.pins])
+    tracks = kit.pack([(n, x) for row in (nrow, prow) for n, x, _, _ in row.pins], PITCH + 0.3)
     pnets = [n for n, _, _, _ in prow.pins]
     nnets = [n for n, _, _, _ in nrow.pins]
     tracks.sort(key=lambda t: sum(pnets.count(n) - nnets.count(n) for n, _, _ in t))

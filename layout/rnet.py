@@ -1,7 +1,13 @@
 """tiltrim_rnet: the rsil and rhigh string with its TC switches."""
+import os
+import sys
+
 import gdstk
 
 import kit
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip"))
+from tiltrim_rnet import PAIRS, PORTS as BITS, RSIL_FIXED  # noqa: E402
 
 PAD = 0.38
 
@@ -41,17 +47,8 @@ TRACK_PITCH = 0.6
 # even, so that every skip over an rhigh U is at the top, where the U's
 # do not reach.
 GROUPS = [9, 12, 12, 12, 10]
+assert sum(GROUPS) == RSIL_FIXED
 
-# switched pairs, top first: label, units, bit, set bit puts rhigh in
-PAIRS = [
-    ("r1", 14, "TCR1", True),
-    ("r0", 14, "TCR0", False),
-    ("3", 8, "TC3", False),
-    ("2", 4, "TC2", True),
-    ("1", 2, "TC1", True),
-    ("0", 1, "TC0", True),
-]
-BITS = ["TC0", "TC1", "TC2", "TC3", "TCR0", "TCR1"]
 
 
 class Block:
@@ -248,6 +245,19 @@ def substrate_tie(block, x, y):
     block.node("VSS", x + 0.18, y - 0.3, 4)
 
 
+def inverter_half(block, kind, params, x, y, bit):
+    """One device of a code inverter: gate up to the bit's line, drain out to the right to its complement."""
+    block.place(kind, params, x, y)
+    top = y + float(params["w"].rstrip("u")) + 0.18
+    kit.rect(block.cell, kit.GATPOLY, x + 0.34, top, x + 0.47, top + 0.47)
+    kit.poly_contact(block.cell, x + 0.405, top + 0.52)
+    kit.via(block.cell, x + 0.405, top + 0.52, 1, 2, PAD)
+    block.gate(bit, x + 0.405, top + 0.52)
+    block.m(1, x + 0.58, y, x + 1.3, y + 0.3)
+    kit.via(block.cell, x + 1.15, y + 0.15, 1, 2, PAD)
+    block.gate(bit + "B", x + 1.15, y + 0.15)
+
+
 def draw_switches(block, x):
     y = ROW
     for label, units, bit, rhigh_when_set in PAIRS:
@@ -268,37 +278,21 @@ def draw_switches(block, x):
     # code complements
     x += 1.2
     for bit in BITS:
-        block.place("nmos", NMOS_INVERTER, x, y + 1.5)
+        inverter_half(block, "nmos", NMOS_INVERTER, x, y + 1.5, bit)
         block.m(1, x + 0.07, y + 0.7, x + 0.23, y + 1.5)
         block.m(1, x + 0.07, y + 0.46, x + 0.54, y + 0.84)
         kit.via(block.cell, x + 0.35, y + 0.65, 1, 4, PAD)
         block.node("VSS", x + 0.35, y + 0.65, 4)
-        kit.rect(block.cell, kit.GATPOLY, x + 0.34, y + 1.98, x + 0.47, y + 2.5)
-        kit.poly_contact(block.cell, x + 0.405, y + 2.55)
-        kit.via(block.cell, x + 0.405, y + 2.55, 1, 2, PAD)
-        block.gate(bit, x + 0.405, y + 2.55)
-        block.m(1, x + 0.58, y + 1.5, x + 0.74, y + 1.8)
-        block.m(1, x + 0.58, y + 1.5, x + 1.3, y + 1.8)
-        kit.via(block.cell, x + 1.15, y + 1.65, 1, 2, PAD)
-        block.gate(bit + "B", x + 1.15, y + 1.65)
         x += 2.2
     substrate_tie(block, x, y)
     x += 1.5
     start = x
     for bit in BITS:
-        block.place("pmos", PMOS_INVERTER, x + 0.7, y + 1.5)
+        inverter_half(block, "pmos", PMOS_INVERTER, x + 0.7, y + 1.5, bit)
         block.m(1, x + 0.77, y + 0.9, x + 0.93, y + 1.5)
         block.m(1, x + 0.16, y + 0.86, x + 0.93, y + 1.24)
         kit.via(block.cell, x + 0.35, y + 1.05, 1, 2, PAD)
         block.gate("VDD", x + 0.35, y + 1.05)
-        kit.rect(block.cell, kit.GATPOLY, x + 1.04, y + 2.28, x + 1.17, y + 2.75)
-        kit.poly_contact(block.cell, x + 1.105, y + 2.8)
-        kit.via(block.cell, x + 1.105, y + 2.8, 1, 2, PAD)
-        block.gate(bit, x + 1.105, y + 2.8)
-        block.m(1, x + 1.28, y + 1.5, x + 1.44, y + 1.8)
-        block.m(1, x + 1.28, y + 1.5, x + 2.0, y + 1.8)
-        kit.via(block.cell, x + 1.85, y + 1.65, 1, 2, PAD)
-        block.gate(bit + "B", x + 1.85, y + 1.65)
         x += 2.5
     well(block, start, x + 1.2, y + 0.2, y + 3.5, y)
     return x + 1.2

@@ -222,3 +222,20 @@ NR. The servo is now clamped between 0.2 V and VDD - 0.2 V.
 A row with `samples = 5` runs its mismatch samples at the typical corner
 alone, so the mirror ratio row first left slow and fast unsimulated. It now
 names its three corners.
+
+## Loop benches slow on the extracted core
+
+With the four blocks extracted, the `v2i` bench at typical ran for more than
+25 minutes where the schematic took 2, and had done 45 of its 48 codes. Its
+operating points and AC sweeps ran on ngspice's default Sparse solver, and
+the extracted coupling capacitors fill in its matrix. With `option klu` the
+same bench takes 44 s and gives the same phase margin to 0.01 degree. The
+`ota` bench now uses KLU as well, as the transients already did.
+
+## Benches that probe devices on the extracted core
+
+The `rnet` and `headroom` benches read device currents and operating points
+(`@n.xdut...`), which the extracted netlist renumbers, so they stopped with
+"no such device". They carry no row, and `make crossings` runs them on the
+schematic (`--schematic`). The `rnet_switch` bench of the network's own
+configuration reads only node voltages and runs on the extracted block.
