@@ -19,8 +19,8 @@ XM4 f2 IBN VSS VSS sg13_lv_nmos w=4u l=10u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.
 * one weak-inversion VGS above ground.
 XM5 d1 g5 f1 VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM6 OUT g6 f2 VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMA5 g5 f1 VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMA6 g6 f2 VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMA5 g5 f1 VSS VSS sg13_lv_nmos w=0.5u l=14u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 14 um keeps the sink 10 mV above VDSAT at ff, 85 C, 1.08 V
+XMA6 g6 f2 VSS VSS sg13_lv_nmos w=0.5u l=14u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; as XMA5
 XML5 g5 VCP VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XML6 g6 VCP VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

@@ -23,7 +23,8 @@ def main():
     last = np.mean(periods[-PERIODS:])
     tail = periods[-8:]
     slope = np.polyfit(np.arange(tail.size), tail, 1)[0] / np.mean(tail)
-    print(f"codes = {chosen}")
+    for name, value in (("tcr", tcr), ("tc", tc), ("range", range_code), ("fc", fc)):
+        print(f"{name}_code = {value}")
     print(f"periods = {periods.size}")
     print(f"window_freq_hz = {1 / window:.7g}")
     print(f"last_freq_hz = {1 / last:.7g}")
