@@ -57,7 +57,7 @@ trim: venv
 # runs of one bench share a folder. The headroom and rnet benches read device
 # operating points, which only the schematic keeps.
 CROSSINGS := ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_low tt_rwcs_cbcs tt_rbcs_cwcs
-CROSSING_BENCHES := rnet caparray comparator mirror v2i disabled osc headroom
+CROSSING_BENCHES := rnet rnet_switch caparray comparator mirror v2i disabled osc headroom
 crossings: venv layout
 	mkdir -p build/crossings
 	status=0; $(MAKE) -k -j4 $(addprefix crossing-,$(CROSSING_BENCHES)) || status=1; \

@@ -32,7 +32,7 @@ RHIGH_UNIT = "w=2u l=1.435u"
 # are kept no wider than the 60 ohm limit needs.
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-NMOS_SWITCH = "w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u"
+NMOS_SWITCH = "w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u"
 PMOS_SWITCH = "w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u"
 NMOS_INVERTER = "w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u"
 PMOS_INVERTER = "w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"
@@ -42,8 +42,8 @@ NOTE_RHIGH_SEGMENT = "2 um wide to keep the 80 ohm heads small, length sets 200 
 NOTE_RSIL_UNIT = ("minimum width because rsil squares set the area, "
                   "55 units put TC1 at -43 ppm/K for TCR 00, TC 0")
 NOTE_RHIGH_UNIT = "1.1 kohm unit, 0.74 square plus two heads"
-NOTE_NMOS_SWITCH = ("57 ohm at ss, -40 C, 1.08 V with the 80 mV that the top pair sees, limit 60. "
-                    "The lower pairs see less but round to the same 16 um")
+NOTE_NMOS_SWITCH = ("57 ohm at ss, 85 C, 1.08 V with bcs passives and 78 mV on its source, the worst "
+                    "crossing, limit 60. The lower pairs see less but keep the same 18 um")
 NOTE_PMOS_SWITCH = "minimum, no gate drive near VSS, the twelve leak 26 pA from the well at ff, 85 C"
 NOTE_NMOS_INVERTER = "static trim bit, speed irrelevant"
 NOTE_PMOS_INVERTER = "twice the NMOS for a centred threshold"

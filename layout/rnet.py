@@ -14,7 +14,8 @@ PAD = 0.38
 RSIL = dict(w="0.5u", l="80.19u")
 RHIGH_SEGMENT = dict(w="2u", l="12.905u")
 RHIGH_UNIT = dict(w="2u", l="1.435u")
-NMOS_SWITCH = dict(w="16u", l="0.13u", ng=4)
+NMOS_SWITCH = dict(w="18u", l="0.13u", ng=4)
+FINGER = 4.5
 PMOS_SWITCH = dict(w="0.15u", l="0.13u", ng=1)
 NMOS_INVERTER = dict(w="0.3u", l="0.13u", ng=1)
 PMOS_INVERTER = dict(w="0.6u", l="0.13u", ng=1)
@@ -199,21 +200,23 @@ def draw_string(block):
 
 
 def nmos_switch(block, x, y, drain, gate, source):
-    """The 16 um NMOS switch: outer strips to one net, inner strips to the other."""
+    """The NMOS switch of four fingers: outer strips to one net, inner strips to the other."""
     block.place("nmos", NMOS_SWITCH, x, y)
     for sx in (0.07, 1.09, 2.11):
         block.m(1, x + sx, y - 0.65, x + sx + 0.16, y)
     block.m(1, x + 0.07, y - 0.65, x + 2.27, y - 0.35)
     kit.via(block.cell, x + 0.15, y - 0.5, 1, 4, PAD)
     block.node(drain, x + 0.15, y - 0.5, 4)
-    kit.via(block.cell, x + 0.66, y + 2.0, 1, 2, PAD)
-    kit.via(block.cell, x + 1.68, y + 2.0, 1, 4, PAD)
-    block.m(2, x + 0.52, y + 1.855, x + 1.825, y + 2.145)
-    block.node(source, x + 1.68, y + 2.0, 4)
-    kit.rect(block.cell, kit.GATPOLY, x + 0.34, y + 4.18, x + 2.0, y + 4.55)
-    kit.poly_contact(block.cell, x + 1.17, y + 4.40)
-    kit.via(block.cell, x + 1.17, y + 4.40, 1, 2, PAD)
-    block.gate(gate, x + 1.17, y + 4.40)
+    middle = y + FINGER / 2
+    kit.via(block.cell, x + 0.66, middle, 1, 2, PAD)
+    kit.via(block.cell, x + 1.68, middle, 1, 4, PAD)
+    block.m(2, x + 0.52, middle - 0.145, x + 1.825, middle + 0.145)
+    block.node(source, x + 1.68, middle, 4)
+    top = y + FINGER
+    kit.rect(block.cell, kit.GATPOLY, x + 0.34, top + 0.18, x + 2.0, top + 0.55)
+    kit.poly_contact(block.cell, x + 1.17, top + 0.40)
+    kit.via(block.cell, x + 1.17, top + 0.40, 1, 2, PAD)
+    block.gate(gate, x + 1.17, top + 0.40)
 
 
 def pmos_device(block, params, x, y, height, a, gate, b):

@@ -239,3 +239,13 @@ The `rnet` and `headroom` benches read device currents and operating points
 "no such device". They carry no row, and `make crossings` runs them on the
 schematic (`--schematic`). The `rnet_switch` bench of the network's own
 configuration reads only node voltages and runs on the extracted block.
+
+## TC switch over its limit at slow and hot
+
+The crossings put the network's own switch bench at ss, 85 C, 1.08 V with
+bcs passives, where the low passives carry the most current (78 mV on the
+top switch's source) and heat lowers the mobility. The 16 um switch read
+64.4 ohm there against 60 (`make crossings`, extracted network), while the
+slow corner read 56.1. The switches are now 18 um, which reads 56.6 ohm at
+that crossing and 49.6 at slow, and the crossing is a fourth corner,
+`slow_hot`, of every drawn block's own configuration.
