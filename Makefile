@@ -73,7 +73,7 @@ crossing-%:
 	done; exit $$status
 
 # 1.5 ms at the fast corner's trimmed codes, against the trim bench's window
-STEADY_CODES ?= 0,5,3,15
+STEADY_CODES ?= 0,5,3,14
 steady: venv layout
 	mkdir -p build
 	TILTRIM_CODES=$(STEADY_CODES) PATH=$(CURDIR)/.venv/bin:$$PATH \
