@@ -145,7 +145,8 @@ its extraction.
        array is left to leakage. Each frequency read also gives the mean
        period of the second half of its window against the first.
      - Rows ``settling``, ``settling_trim``, ``settling_supply`` (at most
-       0.005 %) and ``ramp_settling`` (``rampleak`` bench, 30 periods).
+       0.005 %) and ``ramp_settling`` (``rampleak`` bench, 30 periods);
+       ``make steady``, 1.5 ms at the fast corner's trimmed codes.
    * - 15
      - RAMP leaked 1.2 nA settled and 4.4 nA at the top of the ramp at the
        fast corner, against 118 pA, and the untrimmed TC there was

@@ -1,6 +1,9 @@
 """Prints the results table of README.md from the values of a sign-off run.
 
-    python3 doc/results.py spec/values.csv
+    python3 doc/results.py spec/values.csv [LIMITS CONFIG]
+
+LIMITS and CONFIG default to the oscillator's; a drawn block's table takes
+signoff/blocks.limits.toml and its own configuration.
 """
 
 import csv
@@ -9,6 +12,9 @@ import tomllib
 from collections import defaultdict
 
 CORNERS = ("tt", "slow", "fast")
+
+# benches that simulate the capacitor array alone, which is not drawn yet
+SCHEMATIC = {"caparray", "rampleak"}
 
 
 def worst(values, row):
@@ -25,17 +31,18 @@ def worst(values, row):
 
 
 def limits(*paths):
-    """Row limits and units from the locked table and the project's own rows, read as plain TOML."""
-    rows = {}
+    """Row limits and units, and the corners, from the limits files and the project's own rows."""
+    rows, corners = {}, []
     for path in paths:
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
         rows.update({spec["name"]: spec for spec in table.get("spec", [])})
-    return rows
+        corners += [corner["name"] for corner in table.get("corner", [])]
+    return rows, tuple(corners) or CORNERS
 
 
 def main(values_path, limits_path="signoff/tiltrim.limits.toml", own_path="signoff/tiltrim.toml"):
-    rows = limits(limits_path, own_path)
+    rows, corners = limits(limits_path, own_path)
     found = defaultdict(list)
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -44,8 +51,8 @@ def main(values_path, limits_path="signoff/tiltrim.limits.toml", own_path="signo
                 found[record["row"], corner].append(float(record["value"]))
             except ValueError:
                 continue
-    print("| Row | Bench | Limit | " + " | ".join(CORNERS) + " | Unit |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| Row | Bench | View | Limit | " + " | ".join(corners) + " | Unit |")
+    print("|---|---|---|---|" + "---|" * len(corners) + "---|")
     for name, row in rows.items():
         bounds = []
         if "min" in row:
@@ -56,11 +63,14 @@ def main(values_path, limits_path="signoff/tiltrim.limits.toml", own_path="signo
         if row.get("stretch"):
             limit += " (stretch)"
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = found.get((name, corner))
             cells.append(f"{worst(values, row):.5g}" if values else "no figure")
         bench = row["figure"].split(".")[0]
-        print(f"| {name} | {bench} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
+        view = "schematic" if bench in SCHEMATIC else "extracted"
+        if all(cell == "no figure" for cell in cells):
+            view = "none"
+        print(f"| {name} | {bench} | {view} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
 
 
 if __name__ == "__main__":
