@@ -3,10 +3,10 @@
 tiltrim is a trimmed 32.768 kHz RC sleep clock for the always-on domain of a
 low-power radio SoC, built as a hard macro on IHP SG13G2 with sg13_lv devices
 only (1.08 to 1.32 V, -40 to 85 C). A V2I loop forces the 0.3 V reference VREF
-across a string of rsil and rhigh whose TC is trimmed by a 4-bit code. A
-cascode PMOS mirror copies one eighth of that current into a trimmed cmim
-array, and a comparator resets the ramp when it reaches VREF again, so the
-period is
+across a string of rsil and rhigh whose TC is trimmed by a coarse 2-bit and a
+fine 4-bit code. A cascode PMOS mirror copies one eighth of that current into
+a trimmed cmim array, and a comparator resets the ramp when it reaches VREF
+again, so the period is
 
     T = 8 R C (1 + e_m) + t_d + t_r
 
@@ -24,112 +24,257 @@ and VREF cancels to first order. A one-shot makes CLK a pulse of width t_r.
          | NR          +-----+-----+   |                            |
          +-------------------+         +--> cap array <-------------+
          |                                  RANGE[1:0], FC[6:0]
-       rnet <-- TC[3:0]
+       rnet <-- TCR[1:0], TC[3:0]
 ```
+
+The OTA, the mirror, the resistor network and the comparator are drawn, and
+every figure of the oscillator is simulated with their extracted netlists.
+The capacitor array is still a schematic with estimated wire loads.
+
+![The drawn core](doc/core.png)
+
+The drawn core from `make picture` (`layout/picture.py`): the mirror's unit
+array with the bias rows below it, the OTA and the comparator underneath, and
+the resistor network on the right with its switch row and code channel on
+top.
 
 ## Results
 
-The circuit is simulated as a schematic (transistors, kit resistors and
-capacitors, junction areas and estimated wire loads). No layout is drawn yet.
-
-Every figure below comes from the schematic, from the `signoff run
-signoff/tiltrim.toml` that `.ci/run` made on commit ce490a5 in a clean clone,
-and is the worst value of its row at each corner (over the five mismatch
-samples for the `_mismatch` rows and the two stretch rows without a limit).
+Every figure below comes from the `signoff run signoff/tiltrim.toml` that
+`.ci/run` made on commit 1517947 in a clean clone with an empty HOME, and is
+the worst value of its row at each corner (over the five mismatch samples for
+the `_mismatch` rows and the two stretch rows without a limit).
 `doc/results.py` prints the table from that run's
-`build/signoff/tiltrim/spec/values.csv`. A row is measured only where the
-specification asks, so "no figure" at slow or fast means that the row holds
-at typical only or runs its samples at typical. The last six rows have no
-figure yet, because the model, the SAR and its flow are not built, and stand
-in `signoff/pending`.
+`build/signoff/tiltrim/spec/values.csv`. In the view column, "extracted"
+means the oscillator with the OTA, mirror, resistor network and comparator
+from their extracted layout and the capacitor array from its schematic, and
+"schematic" a bench of the capacitor array alone. "no figure" at slow or fast
+means that the row holds at typical only or runs its samples at typical. The
+model, logic and flow rows have no figure yet, because the model, the SAR and
+its flow are not built, and stand in `signoff/pending`.
 
-| Row | Bench | Limit | tt | slow | fast | Unit |
-|---|---|---|---|---|---|---|
-| freq_typical | osc | at least 31784.96, at most 33751.04 | 32687 | no figure | no figure | Hz |
-| trimmed_freq | trim | at least -0.3, at most 0.3 | 0.01463 | 0.09068 | -0.001584 | % |
-| trimmed_freq_mismatch | trim | at least -0.3, at most 0.3 | 0.1045 | no figure | no figure | % |
-| drift | trim | at most 1.0 | 0.7079 | 0.5537 | 0.7475 | % |
-| drift_mismatch | trim | at most 1.0 | 0.8427 | no figure | no figure | % |
-| drift_stretch | trim | at most 0.5 (stretch) | 0.7079 | 0.5537 | 0.7475 | % |
-| supply_sensitivity | supply | at most 1.0 | 0.1286 | 0.1919 | 0.3078 | %/V |
-| ripple_shift | ripple | at least -0.3, at most 0.3 | -0.001499 | -0.003633 | -0.012 | % |
-| ripple_period | ripple | at most 0.5 (stretch) | 0.01518 | 0.009454 | 0.07954 | % |
-| supply_current | osc | at most 4.5 | 3.4264 | no figure | no figure | uA |
-| dead_time | osc | at most 2.0 | 1.0219 | 1.581 | 0.84038 | % |
-| trim_step | caparray | at most 0.4 | 0.36348 | 0.36344 | 0.36358 | % |
-| v2i_phase_margin | v2i | at least 50 | 72.922 | 67.775 | 76.123 | deg |
-| startup | startup | at most 100 | 32.481 | 41.428 | 25.6 | us |
-| comparator_offset | comparator | none (stretch) | -3.0124 | no figure | no figure | mV |
-| mirror_error | mirror | none (stretch) | -0.13501 | no figure | no figure | % |
-| model_agreement | trim | at most 0.3 | no figure | no figure | no figure | % |
-| logic_bench | logic | at most 0 | no figure | no figure | no figure |  |
-| logic_reset | logic | at most 0 | no figure | no figure | no figure |  |
-| flow_routing | flow | at most 0 | no figure | no figure | no figure |  |
-| flow_setup | flow | at least 0 | no figure | no figure | no figure | ns |
-| flow_hold | flow | at least 0 | no figure | no figure | no figure | ns |
+| Row | Bench | View | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|---|---|
+| freq_typical | osc | extracted | at least 31784.96, at most 33751.04 | 32563 | no figure | no figure | Hz |
+| trimmed_freq | trim | extracted | at least -0.3, at most 0.3 | -0.1037 | 0.03773 | 0.002418 | % |
+| trimmed_freq_mismatch | trim | extracted | at least -0.3, at most 0.3 | -0.1042 | no figure | no figure | % |
+| drift | trim | extracted | at most 1.0 | 0.517 | 0.5332 | 0.4816 | % |
+| drift_mismatch | trim | extracted | at most 1.0 | 0.5789 | no figure | no figure | % |
+| drift_stretch | trim | extracted | at most 0.5 (stretch) | 0.517 | 0.5332 | 0.4816 | % |
+| supply_sensitivity | supply | extracted | at most 1.0 | 0.105 | 0.2314 | 0.3213 | %/V |
+| ripple_shift | ripple | extracted | at least -0.3, at most 0.3 | -0.003787 | -0.001363 | -0.01065 | % |
+| ripple_period | ripple | extracted | at most 0.5 (stretch) | 0.05979 | 0.03069 | 0.04986 | % |
+| supply_current | osc | extracted | at most 4.5 | 3.8579 | no figure | no figure | uA |
+| dead_time | osc | extracted | at most 2.0 | 1.0925 | 1.741 | 0.87914 | % |
+| trim_step | caparray | schematic | at most 0.4 | 0.36392 | 0.36379 | 0.36383 | % |
+| v2i_phase_margin | v2i | extracted | at least 50 | 73.221 | 68.016 | 76.389 | deg |
+| startup | startup | extracted | at most 100 | 22.565 | 28.555 | 17.973 | us |
+| comparator_offset | comparator | extracted | none (stretch) | 5.7479 | no figure | no figure | mV |
+| mirror_error | mirror | extracted | none (stretch) | 0.26864 | no figure | no figure | % |
+| model_agreement | trim | none | at most 0.3 | no figure | no figure | no figure | % |
+| logic_bench | logic | none | at most 0 | no figure | no figure | no figure |  |
+| logic_reset | logic | none | at most 0 | no figure | no figure | no figure |  |
+| flow_routing | flow | none | at most 0 | no figure | no figure | no figure |  |
+| flow_setup | flow | none | at least 0 | no figure | no figure | no figure | ns |
+| flow_hold | flow | none | at least 0 | no figure | no figure | no figure | ns |
+| settling | osc | extracted | at least -0.005, at most 0.005 | -3.4721e-06 | -1.373e-05 | -5.5895e-08 | % |
+| settling_trim | trim | extracted | at least -0.005, at most 0.005 | -6.748e-06 | -1.47e-05 | -1.144e-05 | % |
+| settling_supply | supply | extracted | at least -0.005, at most 0.005 | 6.225e-06 | -1.695e-05 | -1.392e-05 | % |
+| ramp_leakage | rampleak | schematic | at most 118 | 2.3335 | 0.67281 | 84.611 | pA |
+| ramp_settling | rampleak | schematic | at most 0.005 | 0.00039548 | 0.00045855 | 0.0022014 | % |
+| disabled_current | disabled | extracted | at most 10 | 9.3914 | no figure | no figure | nA |
+| ota_gain_low_supply | ota | extracted | at least 66 | 95.498 | 95.548 | 87.919 | dB |
 
-The trim chose TC 0, RANGE 00, FC 101 at typical, TC -6, RANGE 00, FC 10 at
-slow and TC +7, RANGE 11, FC 17 at fast. The slow corner sits ten codes above
-the bottom of the array, and the fast corner needs the last TC code, because
-the untrimmed frequency falls by 392 ppm/K there against 86 ppm/K at typical.
+The trim of the same run chose these codes. The untrimmed frequency and TC
+are read at the nominal codes, and the error and drift after trim at 27 C
+and over -40 to 85 C. The settling column is the worst of the die's
+frequency reads.
+
+| Die | Untrimmed (Hz) | Untrimmed TC (ppm/K) | TCR | TC | RANGE | FC | Probes | Error (%) | Drift (%) | Settling (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 32563.36 | -46.6 | 00 | -1 | 00 | 100 | 2 | -0.1037 | 0.517 | -6.748e-06 |
+| slow | 24730.59 | 77.43 | 00 | -6 | 00 | 9 | 3 | 0.03773 | 0.5332 | -1.47e-05 |
+| fast | 44979.2 | -230.3 | 00 | +5 | 11 | 14 | 2 | 0.002418 | 0.4816 | -1.144e-05 |
+| tt sample 1 | 32329.04 | -33.94 | 00 | -2 | 00 | 97 | 2 | 0.09729 | 0.5427 | -5.731e-06 |
+| tt sample 2 | 32637.17 | -41.52 | 00 | -2 | 00 | 101 | 2 | -0.06556 | 0.5789 | -4.764e-06 |
+| tt sample 3 | 32129.89 | -33.56 | 00 | -2 | 00 | 95 | 2 | -0.1042 | 0.5288 | 7.161e-06 |
+| tt sample 4 | 32476.78 | -41.38 | 00 | -2 | 00 | 99 | 2 | -0.09194 | 0.5729 | -5.571e-06 |
+| tt sample 5 | 32807.92 | -33.73 | 00 | -2 | 00 | 103 | 2 | -0.0852 | 0.5296 | 7.789e-06 |
+
+The fast corner needs TC +5 of the centre window, two codes from its end.
 The drift curves bow down at both ends of the range, as the TC2 of the string
-does, and a linear TC code can't remove that, so the 0.5 % stretch row is not
-met.
+does, and a linear TC code can't remove that, so the 0.5 % stretch row is met
+at the fast corner only. The worst settling figure of any frequency read in
+the run is 1.7e-5 % (the `supply` bench at slow), against 0.005 %.
+
+`make steady` ran 1.5 ms (45 periods) at the fast corner's trimmed codes on
+commit 1517947 (extracted). Its last 4 periods read 32611 Hz, the same as
+the trim bench's window of 4 periods after start-up to within 4e-6 %, and
+its period moves by -0.004 ppm a period at the end.
+
+RAMP runs from -0.18 mV after reset to 302.3 mV at the trip at typical
+(-0.11 to 302.8 mV at slow, -0.25 to 301.7 mV at fast) in the `osc` runs of
+the same CI, against VREF at 299.8 mV. At the fast corner the `rampleak`
+bench (schematic array) reads a mean RAMP leakage of 84.6 pA against 118 pA
+at the worst code. Taken one path at a time, each at its worst code, the
+reset pair leaks 17.3 pA, the off bits 64.8 pA, the on bits 26.7 pA and the
+follower's input 3.3 pA.
+
+### Drawn blocks
+
+Each drawn block has a configuration of its own (`signoff/tiltrim_ota.toml`
+and so on) in which signoff runs the kit's DRC deck, LVS, extraction and one
+row on the block alone, at tt, slow, fast and `slow_hot` on the extracted
+netlist.
+
+| Block | Row | Limit | tt | slow | fast | slow_hot | Devices | Area (um^2) | Wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| `tiltrim_ota` | DC gain | at least 66 dB | 100.5 | 104.0 | 86.7 | 89.9 | 25 | 5295 | 192 |
+| `tiltrim_comparator` | t_d + t_r | at most 610 ns | 342 | 412 | 288 | 370 | 87 | 1979 | 210 |
+| `tiltrim_mirror` | ratio error, 5 samples | within 0.5 % | 0.252 | 0.278 | 0.232 | 0.229 | 46 | 16620 | 735 |
+| `tiltrim_rnet` | TC switch with 71 to 78 mV on its source | at most 60 ohm | 38.6 | 49.6 | 38.1 | 56.6 | 187 | 20739 | 1437 |
+
+The figures are extracted, from the same CI run, and the mirror's are the
+worst of its five samples. `slow_hot` is ss, 85 C, 1.08 V with bcs
+passives, a crossing kept as a fourth corner of these configurations. Every
+block has no DRC violation and matches its schematic. Most of the mirror's
+wiring is on PG (540 fF, nearly all to VDD), where the extraction counts the
+gate-to-well capacitance of the 50 um units, and most of the network's is the
+poly of the rsil columns over the substrate.
+
+`layout/rules.py` measures LU.b and the wide-line spaces on the four GDS
+files in CI, beside the kit's deck, and found no violation. Its own cases are
+the small layouts of `tests/cases/rule_layouts.py`, one clean and one for each
+rule, run by `tests/test_rules.py`.
+
+### Disabled state
+
+With EN low, PG and the cascode bias sit at VDD, the OTA, comparator and
+follower bias nets at VSS, RAMP at VSS through the reset pair and CLK low.
+The `disabled` bench takes the operating point, prints every node, and reads
+the supply current from a 20 us transient. In the CI run it reads
+9.39 nA at typical against the 10 nA budget. The TC code stays applied while
+disabled, and the 18 um TC switches tunnel more from their gates than the
+16 um ones did (8.95 nA in the run on commit 6efa96e). Of the nodes that the
+bench prints, all but 21 sit within 50 mV of a rail. The others are the pass
+and bias units' drains behind their cascodes in the mirror (1.149 V), the
+mirror's start-up node (1.057 V), two comparator nodes at 1.124 V and three at
+72 to 110 mV, and in the capacitor array the guard follower's load (1.041 V)
+and its input pair's two sides (94 and 96 mV). At the crossings the current
+reaches 15.8 nA at ss, 85 C and 155 nA at ff, 85 C, 1.08 V, where leakage
+grows with heat. The budget is set at 27 C.
+
+### Crossings
+
+`make crossings` runs each block's short bench once at the corners that the
+ranges allow beyond the three of the sign-off: ss at -40 and 85 C and 1.08 V
+with bcs passives, ff at -40 C and 1.32 V with wcs passives, ff at 85 C and
+1.08 V, and typical transistors with res wcs and cap bcs and the reverse. The
+table below is from that target on commit 47db4a8 (E: the four drawn blocks
+extracted and the capacitor array from its schematic; S: schematic, for the
+benches that read device operating points). `signoff sim` also prints the
+rows that the specification holds at typical only (untrimmed frequency,
+supply and disabled current) as missed at these corners, which are not
+limits there.
+
+| Figure | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs | ff_hot_low | tt_rwcs_cbcs | tt_rbcs_cwcs |
+|---|---|---|---|---|---|---|
+| R at TCR 00, TC 0 (kohm, S) | 159.6 | 162.0 | 244.1 | 162.0 | 239.9 | 160.0 |
+| worst TC switch (ohm, E) | 49.2 | 56.6 | 30.4 | 49.3 | 38.7 | 38.7 |
+| its source (mV, E) | 77 | 78 | 80 | 78 | 72 | 74 |
+| reset residual (mV, S) | 0.110 | 0.142 | 0.073 | 0.118 | 0.089 | 0.096 |
+| t_d (ns, E) | 226 | 217 | 156 | 152 | 184 | 191 |
+| t_r (ns, E) | 161 | 153 | 156 | 137 | 145 | 164 |
+| mirror ratio error (%, E) | -0.0017 | -0.0028 | -0.0011 | -0.0031 | -0.0009 | -0.0010 |
+| V2I phase margin, worst code (deg, E) | 68.9 | 75.7 | 68.6 | 76.2 | 73.0 | 73.5 |
+| disabled current (nA, E) | 0.45 | 15.84 | 21.92 | 154.76 | 9.39 | 9.39 |
+| untrimmed frequency (Hz, E) | 45258 | 44560 | 24331 | 44386 | 30105 | 37042 |
+| dead time (%, E) | 1.49 | 1.36 | 1.17 | 0.91 | 1.22 | 1.06 |
+| settling (%, E) | -1.4e-06 | -2.3e-06 | -9.1e-06 | -3.3e-07 | 3.2e-06 | -4.2e-06 |
+| supply current (uA, E) | 4.48 | 4.56 | 3.43 | 5.07 | 3.23 | 4.80 |
+| OTA folding sink above VDSAT (mV, S) | 204.1 | 127.3 | 126.0 | 10.2 | 93.6 | 107.2 |
+| OTA output cascode above VDSAT (mV, S) | 73 | 146 | 534 | 302 | 360 | 297 |
+| OTA PMOS load above VDSAT (mV, S) | 29.3 | 308.4 | 32.3 | 66.6 | 41.4 | 48.1 |
+| mirror units above VDSAT (mV, S) | 54.7 | 53.6 | 60.1 | 72.7 | 60.9 | 72.3 |
+
+Two cases failed on the first pass and were mended. The top TC switch read
+64.4 ohm at ss, 85 C, 1.08 V with bcs passives, where the low passives carry
+the most current, against the 60 ohm of the network's row. The switches are
+now 18 um, and that crossing is a fourth corner (`slow_hot`) of every drawn
+block's own configuration. The OTA's folding sink sat 4.8 mV below its
+saturation voltage at ff, 85 C, 1.08 V. Its gain-boost devices are now 14 um
+long, which gives it 10 mV, and the row `ota_gain_low_supply` holds the
+OTA's gain in the loop at 1.08 V at every corner (87.9 dB at the fast corner
+when run by hand).
+
+The sheets of a die can move apart. `make trim-split` trims two such dies
+(rsil 14 % high with rhigh 25 % low, and the reverse) on commit b591c1e,
+before the two mends above, with the sheet resistances overridden in the
+deck. The first, whose untrimmed TC is -575 ppm/K, trims to TCR 10, TC +2, RANGE 01, FC 34 with
+-0.044 % at 27 C and 0.513 % of drift. The second, at +412 ppm/K, trims to
+TCR 01, TC -4, RANGE 00, FC 82 with +0.024 % and 0.484 %.
+
+### Headroom and waveforms
 
 The `headroom` bench stops the first ramp 10 mV below VREF, where the
 cascodes have least room, and prints how far each key device sits above its
-saturation voltage. Run by hand with `signoff sim` (schematic), it gives:
+saturation voltage. It reads device operating points, so it runs on the
+schematic. Run by hand with `signoff sim signoff/tiltrim.toml headroom
+--schematic` on commit 1517947, it gives:
 
 | Device | tt | slow | fast |
 |---|---|---|---|
-| mirror pass and ramp units | 66 mV | 45 mV | 95 mV |
-| ramp cascode | 524 mV | 491 mV | 554 mV |
-| OTA folding sink | 90 mV | 189 mV | 0.7 mV |
-| OTA output cascode | 343 mV | 134 mV | 552 mV |
-| OTA PMOS load | 45 mV | 25 mV | 65 mV |
-| comparator tail | 363 mV | 231 mV | 502 mV |
+| mirror pass and ramp units | 66 mV | 46 mV | 92 mV |
+| ramp cascode | 525 mV | 490 mV | 559 mV |
+| OTA folding sink | 100 mV | 193 mV | 14 mV |
+| OTA output cascode | 333 mV | 130 mV | 538 mV |
+| OTA PMOS load | 44 mV | 24 mV | 62 mV |
+| OTA load cascode | 258 mV | 368 mV | 152 mV |
+| comparator tail | 364 mV | 231 mV | 502 mV |
 
 The pass and ramp units sit at the same VDS to within 0.1 mV at every
-corner, so the cascodes hold the 1:8 ratio. The OTA folding sink reaches the
-edge of saturation at the fast corner, where the gain-boost loop holds its
-drain one weak-inversion VGS above ground and that VGS is smallest. The gain
-there is still 86 dB against the 66 dB that the supply budget needs.
-
-In the `osc` deck at the slow corner, run by hand with RST, IOS and VDD
-saved as well (schematic), the RAMP peaks 2 mV above VREF, the reset takes
-it below 0.01 mV well inside the 203 ns pulse, and VDD dips by 3 mV through
-its 10 ohm. The one-shot node overshoots VREF by about 90 mV, because the
-one-shot comparator's own delay (about 45 ns) adds to the charge time, so
-that part of t_r does not scale with R C.
+corner, so the cascodes hold the 1:8 ratio. The OTA folding sink has least
+room at the fast corner and at ff, 85 C, 1.08 V (10 mV, see the crossings),
+because its gain-boost loop holds the sink's drain one weak-inversion VGS
+above ground and that VGS is smallest when hot and fast.
 
 ![Drift after trim against temperature](doc/drift.png)
 
 Drift after trim at the five check temperatures, from the trim bench of the
-same CI run (schematic), drawn by `doc/drift.py`. The dotted lines are the
+CI run on commit 1517947 (extracted), drawn by `doc/drift.py`. The dotted lines are the
 five mismatch samples at typical.
 
 ![RAMP, VREF and CLK at typical](doc/osc_tt.png)
 
-RAMP and CLK at typical and the nominal codes, from `make sim` (the `osc`
-bench through `signoff sim` at tt, schematic).
-
-The `ota`, `rnet` and `headroom` benches carry no row, so `signoff run`
-skips them. Run with `signoff sim signoff/tiltrim.toml ota --corner slow` on
-this circuit, they give an OTA gain of 96.8, 95.7 and 86.3 dB and a TC switch of 40.8, 48.9
-and 41.2 ohm at tt, slow and fast.
+RAMP and CLK at typical and the nominal codes, from the `osc` run of the CI
+run on commit 1517947 (extracted), drawn by `tiltrim/plot.py`.
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| `tiltrim_ota` | PMOS-input folded-cascode OTA with gain-boosted NMOS cascodes, 200 nA tail, drives the pass gate PG |
-| `tiltrim_mirror` | cascode PMOS mirror on PG: 8 pass units into the string, 1 ramp unit, 2 units for the comparator bias and 1 for the one-shot; cascode bias, enable and start-up |
-| `tiltrim_rnet` | 200 kohm string of rsil and rhigh with four binary TC pairs; each switch conducts through a 16 um NMOS |
-| `tiltrim_caparray` | 13.7 pF base, two 5.8 pF range capacitors, 7-bit binary array of 50 fF units, NMOS reset switch |
+| `tiltrim_ota` | PMOS-input folded-cascode OTA with gain-boosted NMOS cascodes, 200 nA tail, drives the pass gate PG; the input pair sits in its own well tied to its source |
+| `tiltrim_mirror` | cascode PMOS mirror on PG: 8 pass units into the string, 1 ramp unit, 2 units for the comparator bias and 1 for the one-shot, the OTA and follower bias, cascode bias, enable holds and start-up |
+| `tiltrim_rnet` | 200 kohm string of rsil and rhigh with two coarse pairs of 14 units (TCR) and four binary fine pairs (TC); every pair switches through 18 um NMOS switches with minimum PMOS halves, and six switches conduct at every code |
+| `tiltrim_caparray` | 13.7 pF base, two 5.8 pF range capacitors, 7-bit binary array of 50 fF units with series switch pairs, reset pair whose middle node G follows RAMP through a follower |
 | `tiltrim_comparator` | ramp comparator with a current-starved output stage, one-shot that charges a 55 fF cmim from a mirror unit to VREF, arming and pulse latches, CLK and RST drivers |
 
 The top level adds a 2 pF shunt capacitor on VREF and a 5 pF decoupling
 capacitor on VDD, both cmim.
+
+## Layout
+
+`layout/draw.py` writes one GDS a block into `build/gds` (`make layout`),
+with the devices from the kit's PCells through the klayout module and the
+wires, ties and labels drawn by each block's module beside it. No GDS is
+committed.
+
+| Block | Arrangement |
+|---|---|
+| `tiltrim_mirror` | 5 x 5 array of 50 um units with the ramp unit in the centre, the 8 pass units around it and a ring of dummies, the comparator and one-shot units in the ring's bottom row, each cascode beside its unit; bias, enable and start-up in two rows below |
+| `tiltrim_ota` | NMOS row and PMOS row across one Metal3 channel; input pair, folding sinks and PMOS loads each drawn A B B A; the input pair in its own ITAIL well |
+| `tiltrim_comparator` | NMOS and PMOS rows in sections aligned across the channel, input pair A B B A, both cmims on their rails |
+| `tiltrim_rnet` | one row of rsil columns with the five fixed rhigh pairs between the fixed rsil groups and each switched pair's rhigh beside its rsil, dummy rsil columns at both ends; switch row and inverters above, string nodes on a Metal3 channel below the switches and the code lines above them |
 
 ## Ports
 
@@ -138,13 +283,14 @@ capacitor on VDD, both cmim.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog input | 0.3 V reference, driven through 10 kohm in the benches |
 | EN | input | enable, active high |
-| TC[3:0] | input | TC code, two's complement, -8 to +7 |
+| TCR[1:0] | input | coarse TC window: 00 centre, 01 one window towards rsil, 10 one window towards rhigh, 11 as 00 |
+| TC[3:0] | input | fine TC code, two's complement, -8 to +7 |
 | RANGE[1:0] | input | each bit adds one 5.8 pF range capacitor |
 | FC[6:0] | input | fine frequency code, 50 fF per LSB |
 | CLK | output | rising at each comparator trip, high for t_r |
 
-The nominal codes are TC 0, RANGE 00 and FC 102, which centre the typical
-corner.
+The nominal codes are TCR 00, TC 0, RANGE 00 and FC 102, which centre the
+typical corner.
 
 ## Getting started
 
@@ -153,48 +299,81 @@ The project needs ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, Python
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up:
+    make test      # unit tests of the measurement, trim and rule code
+    make layout    # the drawn core, build/gds
+    make sim       # tiltrim at typical: frequency, current, dead time, doc/osc_tt.png
 
-    make sim     # tiltrim at typical: frequency, current, dead time, doc/osc_tt.png
-    make test    # unit tests of the measurement and trim code
-
-`make sim CORNER=slow` runs another corner. `make signoff` runs the whole
-sign-off, as CI does with `.ci/run`, and `make drift` redraws the drift plot
-from its trim logs. `make tables` sweeps the sg13_lv gm/ID,
-gm/gds, current density and delay tables, and `make sizes` turns the budgets
-into device sizes from them. `make netlists` rewrites the two generated
-netlists, `ip/tiltrim_rnet.spice` and `ip/tiltrim_caparray.spice`, from the
-scripts beside them.
+`make sim CORNER=slow` runs another corner, and `make signoff` the whole
+sign-off of the oscillator. `make rules` measures LU.b and the wide-line
+spaces on the GDS, and `make picture` redraws `doc/core.png`. Outside CI,
+`make crossings` runs each block's short bench at the corners beyond the
+three of the sign-off, `make trim-split` trims the two dies whose sheets
+moved apart, and `make steady` runs 1.5 ms at the fast corner's trimmed
+codes. `make drift` redraws the drift plot from the trim logs of the last
+sign-off. `make tables` and `make sizes` sweep the sg13_lv gm/ID tables and
+turn the budgets into device sizes, and `make netlists` rewrites the two
+generated netlists, `ip/tiltrim_rnet.spice` and `ip/tiltrim_caparray.spice`,
+from the scripts beside them.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block and the top level `tiltrim.spice`, hand-written except the string and the capacitor array, which the scripts beside them type out |
-| `benches/` | ngspice testbenches, one per row group |
+| `layout/` | the layout script, one drawing module a block, the rule measure and the picture |
+| `benches/` | ngspice testbenches, one per row group, and the corners of the crossings |
 | `tiltrim/` | measurement code, the trim procedure and the command benches |
 | `design/` | gm/ID tables and sizing |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits, the block corners and the pending list |
 | `tests/` | unit tests, their generated inputs and the planted faults |
 | `doc/` | design review, design failures and plots |
 
 ## Trim
 
 The `trim` bench trims each corner and mismatch sample as production would.
-It measures the die at 27 and 85 C at the nominal codes, picks the TC code
-from the resistor network's own R(T) per code, and searches RANGE and FC at
-27 C by a bracketing bisection on transistor transients. The codes are then
-checked at -40, 0, 27, 55 and 85 C. The SystemVerilog SAR and the real-number
-model that will replace the bisection are not built yet.
+It measures the die at 27 and 85 C at the nominal codes, picks (TCR, TC) from
+the resistor network's own R(T) at all 48 codes, reads the die again at the
+picked code and corrects the pick once, and searches RANGE and FC at 27 C by a
+bracketing search on transistor transients anchored to the last 27 C reading.
+The codes are then checked at -40, 0, 27, 55 and 85 C. The SystemVerilog SAR
+and the real-number model that will replace the search are not built yet.
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make test`, then `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it needs, runs `make test`, draws the core and
+measures its rules, then runs `signoff run` on every configuration in
+`signoff/`, prints `signoff/pending`, and prints the CPU time of every
+simulation by bench (through the ngspice shim in `.ci/cpu`).
 
-On 8 cores the whole of `.ci/run` took 923 s of wall time and 112 minutes
-of CPU time in a clean clone with an empty HOME (commit ce490a5). The longest
-bench is `trim`, which runs once per corner and mismatch sample, about 15
-transients each. One oscillator transient of 8 measured periods (367.5 us of
-simulated time, with start-up and two discarded edges) took 56 s of CPU time
-at typical, from `tiltrim.oscillator.run` on one thread.
+On 8 cores the whole of `.ci/run` on commit 1517947 took 3227 s of wall
+time and 358 minutes of CPU time in a clean clone with an empty HOME, of
+which 21398 s were ngspice runs. This misses the 30 minutes that CI aims at,
+and stands in `signoff/pending`.
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| trim | 105 | 12176 |
+| ripple | 9 | 3877 |
+| supply | 12 | 1856 |
+| osc | 3 | 601 |
+| rampleak | 3 | 545 |
+| planted faults | 6 | 488 |
+| startup | 3 | 445 |
+| comparator | 5 | 397 |
+| comparator (block) | 4 | 294 |
+| mirror | 5 | 287 |
+| ota | 3 | 159 |
+| v2i | 3 | 143 |
+| caparray | 3 | 55 |
+| rnet_switch (block) | 4 | 37 |
+| disabled | 1 | 22 |
+| mirror_ratio (block) | 20 | 14 |
+| ota_gain (block) | 4 | 3 |
+
+The trim bench sets the time. Eight dies run side by side, and each reads
+about ten oscillator transients of 4 periods plus start-up, at about 175 s of
+CPU each at typical with the extracted core against 131 s on the schematic.
+Extraction cost much more in the loop benches until they moved to the KLU
+solver: the `v2i` bench ran 13 times longer than on the schematic with
+ngspice's default Sparse solver. The search on the real-number model, which
+is not built yet, is what will take most transients out of the trim.
