@@ -3,9 +3,13 @@ from pathlib import Path
 
 OUT = Path(__file__).resolve().with_suffix(".spice")
 
+# curvature section, rsil and rhigh legs in parallel
+SECTION_RSIL = 68
+SECTION_RHIGH = 8
+
 # fixed string
-RHIGH_SEGMENTS = 10
-RSIL_FIXED = 55
+RHIGH_SEGMENTS = 8
+RSIL_FIXED = 38
 
 # Switched pairs from the fixed string down to VSS: label, units, code bit and
 # whether a set bit puts rhigh in. A pair whose set bit puts rsil in holds its
@@ -38,9 +42,12 @@ NMOS_INVERTER = "w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u"
 PMOS_INVERTER = "w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"
 
 # device notes
+NOTE_SECTION_RSIL = ("the two legs conduct equal shares, and the squares of their TC1 add to -6 ppm/K^2 "
+                     "in R, which 68 units set against the series string's +1.35 on 19 % of R")
+NOTE_SECTION_RHIGH = "8 segments, about as much as the rsil leg"
 NOTE_RHIGH_SEGMENT = "2 um wide to keep the 80 ohm heads small, length sets 200 kohm at typical"
 NOTE_RSIL_UNIT = ("minimum width because rsil squares set the area, "
-                  "55 units put TC1 at -43 ppm/K for TCR 00, TC 0")
+                  "38 units put TC1 at -47 ppm/K for TCR 00, TC 0")
 NOTE_RHIGH_UNIT = "1.1 kohm unit, 0.74 square plus two heads"
 NOTE_NMOS_SWITCH = ("57 ohm at ss, 85 C, 1.08 V with bcs passives and 78 mV on its source, the worst "
                     "crossing, limit 60. The lower pairs see less but keep the same 18 um")
@@ -72,9 +79,19 @@ def netlist():
         "",
     ]
 
+    # curvature section
+    # Its legs take the squares of their TC1 into the curvature of R, which
+    # cancels the positive TC2 of the series string below.
+    nodes = ["TOP"] + [f"lsil{index}" for index in range(1, SECTION_RSIL)] + ["nsec"]
+    lines.append(f"* curvature section, {SECTION_RSIL} rsil units beside {SECTION_RHIGH} rhigh segments")
+    lines += chain("XRSL", nodes, "rsil", RSIL_UNIT, NOTE_SECTION_RSIL)
+    nodes = ["TOP"] + [f"lhigh{index}" for index in range(1, SECTION_RHIGH)] + ["nsec"]
+    lines += chain("XRHL", nodes, "rhigh", RHIGH_SEGMENT, NOTE_SECTION_RHIGH)
+    lines.append("")
+
     # fixed string
     first = f"p{PAIRS[0][0]}"
-    nodes = ["TOP"] + [f"nhigh{index}" for index in range(1, RHIGH_SEGMENTS)] + ["nmid"]
+    nodes = ["nsec"] + [f"nhigh{index}" for index in range(1, RHIGH_SEGMENTS)] + ["nmid"]
     lines.append(f"* fixed rhigh, {RHIGH_SEGMENTS} segments")
     lines += chain("XRHF", nodes, "rhigh", RHIGH_SEGMENT, NOTE_RHIGH_SEGMENT)
     lines.append("")
