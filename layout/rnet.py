@@ -1,4 +1,5 @@
 """tiltrim_rnet: the rsil and rhigh string with its TC switches."""
+import itertools
 import os
 import sys
 
@@ -7,13 +8,13 @@ import gdstk
 import kit
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip"))
-from tiltrim_rnet import PAIRS, PORTS as BITS, RSIL_FIXED  # noqa: E402
+from tiltrim_rnet import (PAIRS, PORTS as BITS, RHIGH_SEGMENTS, RSIL_FIXED,  # noqa: E402
+                          SECTION_RHIGH, SECTION_RSIL)
 
 PAD = 0.38
+PORT_NETS = ("TOP", "VSS")
 
 RSIL = dict(w="0.5u", l="80.19u")
-RHIGH_SEGMENT = dict(w="2u", l="12.905u")
-RHIGH_UNIT = dict(w="2u", l="1.435u")
 NMOS_SWITCH = dict(w="18u", l="0.13u", ng=4)
 FINGER = 4.5
 PMOS_SWITCH = dict(w="0.15u", l="0.13u", ng=1)
@@ -24,32 +25,41 @@ RSIL_LENGTH = 80.19
 SEGMENT_LENGTH = 12.905
 UNIT_LENGTH = 1.435
 
-# array pitches
+# column pitches and spaces
 RSIL_PITCH = 1.2
-RHIGH_PITCH = 3.0
-UNIT_PITCH = 3.2
-GAP = 1.5
+RSIL_WIDTH = 0.5
+RHIGH_WIDTH = 2.0
+SPACE = 1.0
+RISER = 1.5
 
-# head levels of an rsil column, M1 bottom and top
+# head levels of a column, M1 bottom and top
 BOTTOM = (-0.33, -0.07)
 TOP = (RSIL_LENGTH + 0.07, RSIL_LENGTH + 0.33)
 BOTTOM_Y = sum(BOTTOM) / 2
 TOP_Y = sum(TOP) / 2
 
-# channel and row heights
-LANE = -1.05
+# An rhigh column spreads its units from the bottom head level to the top
+# one, so that its centroid sits at the middle of the rsil bodies.
+FIRST_ORIGIN = BOTTOM[0] + 0.41
+LAST_END = TOP[0] - 0.15
+
+# rail and channels
 RAIL = (-3.2, -2.84)
 CHANNEL_A = 82.0
-ROW = 91.5
+CHANNEL_B = RAIL[0] - 0.7
 TRACK_PITCH = 0.6
 
-# The fixed rsil units are cut into five groups with a fixed rhigh U between
-# them, so that both materials share one centroid. Groups two to four are
-# even, so that every skip over an rhigh U is at the top, where the U's
-# do not reach.
-GROUPS = [9, 12, 12, 12, 10]
-assert sum(GROUPS) == RSIL_FIXED
+# Unit resistances at typical, 27 C, from an ngspice operating point of one
+# device each. They weigh the two materials' centroids.
+OHM = {"rsil": 1097.5, "segment": 9221.0, "unit": 1096.5}
 
+# Every group of the string is split in two halves drawn mirrored about the
+# middle of the array, the fixed and section parts outermost and the switched
+# pairs inwards by size. Each half is one column of rhigh or a run of rsil
+# columns, so every group has its centroid on the middle at every code.
+assert SECTION_RSIL % 2 == 0 and RSIL_FIXED % 2 == 0
+assert SECTION_RHIGH % 2 == 0 and RHIGH_SEGMENTS % 2 == 0
+assert max(SECTION_RHIGH, RHIGH_SEGMENTS) // 2 * (SEGMENT_LENGTH + 1.3) < LAST_END - FIRST_ORIGIN
 
 
 class Block:
@@ -57,6 +67,8 @@ class Block:
         self.cell = gdstk.Cell("tiltrim_rnet")
         self.nodes = {}
         self.gates = {}
+        self.joins = {}
+        self.units = []
 
     def place(self, kind, params, x, y):
         self.cell.add(gdstk.Reference(kit.device(kind, **params), (x, y)))
@@ -70,9 +82,20 @@ class Block:
     def gate(self, net, x, y):
         self.gates.setdefault(net, []).append((x, y))
 
+    def join(self, net, x, level):
+        """A column head on net, through the top channel or the bottom one."""
+        if level == "top":
+            self.node(net, x, TOP_Y, 2)
+        else:
+            self.joins.setdefault(net, []).append(x)
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
 
 def head(x, width, level):
-    """The M1 head of a resistor at x, at the bottom or top level."""
+    """The M1 head of a column at x, at the bottom or top level."""
     y0, y1 = BOTTOM if level == "bottom" else TOP
     return x + 0.02, y0, x + width - 0.02, y1
 
@@ -84,119 +107,133 @@ def strap(block, a, b, level):
     block.m(1, min(ax0, bx0), y0, max(ax1, bx1), y1)
 
 
-def rsil_run(block, x, count, level):
-    """A serpentine of rsil columns from x, entered at level; returns the exit level and next x."""
-    for index in range(count):
-        block.place("rsil", RSIL, x + index * RSIL_PITCH, 0)
-        if index:
-            strap(block, (x + (index - 1) * RSIL_PITCH, 0.5), (x + index * RSIL_PITCH, 0.5), level)
-        level = "top" if level == "bottom" else "bottom"
-    return level, x + count * RSIL_PITCH
+def column(block, kind, count, x, switch):
+    """One column of rsil, or of count rhigh segments or units, from the bottom head level to the top one."""
+    if kind == "rsil":
+        block.place("rsil", RSIL, x, 0)
+        block.units.append(("rsil", x + RSIL_WIDTH / 2, RSIL_LENGTH / 2, OHM["rsil"], switch))
+        return RSIL_WIDTH
 
-
-def unit_stack(block, x, count, length, pitch, origin, downwards):
-    """A column of rhigh units joined head to tail; origin is the first unit's y."""
-    for index in range(count):
-        y = origin - index * pitch if downwards else origin + index * pitch
-        block.place("rhigh", dict(w="2u", l="%gu" % length), x, y)
-        if index:
-            if downwards:
-                block.m(1, x + 0.7, y + length + 0.15, x + 1.3, y + pitch - 0.15)
-            else:
-                block.m(1, x + 0.7, y - pitch + length + 0.15, x + 1.3, y - 0.15)
-
-
-def rhigh_u(block, x, count, length, level):
-    """Two rhigh columns joined at their far end, entered and left at level (left in, right out)."""
-    half = count // 2
-    if level == "top":
-        origin = TOP[0] - 0.15 - length
-        unit_stack(block, x, half, length, UNIT_PITCH, origin, True)
-        unit_stack(block, x + RHIGH_PITCH, half, length, UNIT_PITCH, origin, True)
-        y = origin - (half - 1) * UNIT_PITCH
-        block.m(1, x + 0.02, y - 0.41, x + RHIGH_PITCH + 1.98, y - 0.15)
+    length = SEGMENT_LENGTH if kind == "segment" else UNIT_LENGTH
+    if count == 1:
+        origins = [grid((RSIL_LENGTH - length) / 2)]
+        for level in ("bottom", "top"):
+            block.m(1, *head(x, RHIGH_WIDTH, level))
+        block.m(1, x + 0.7, BOTTOM[0], x + 1.3, origins[0] - 0.15)
+        block.m(1, x + 0.7, origins[0] + length + 0.15, x + 1.3, TOP[1])
     else:
-        unit_stack(block, x, half, length, UNIT_PITCH, 0.08, False)
-        unit_stack(block, x + RHIGH_PITCH, half, length, UNIT_PITCH, 0.08, False)
-        y = 0.08 + (half - 1) * UNIT_PITCH + length
-        block.m(1, x + 0.02, y + 0.15, x + RHIGH_PITCH + 1.98, y + 0.41)
-    return x + RHIGH_PITCH + 2.0
+        step = (LAST_END - length - FIRST_ORIGIN) / (count - 1)
+        origins = [grid(FIRST_ORIGIN + index * step) for index in range(count)]
+        for low, high in zip(origins, origins[1:]):
+            block.m(1, x + 0.7, low + length + 0.15, x + 1.3, high - 0.15)
+    for y in origins:
+        block.place("rhigh", dict(w="2u", l="%gu" % length), x, y)
+        block.units.append(("rhigh", x + RHIGH_WIDTH / 2, y + length / 2, OHM[kind], switch))
+    return RHIGH_WIDTH
 
 
-def hop(block, a, b):
-    """Join two bottom heads through the Metal3 lane below the array."""
-    for x in (a, b):
-        kit.via(block.cell, x, BOTTOM_Y, 1, 2, PAD)
-        block.m(2, x - 0.145, LANE - 0.145, x + 0.145, BOTTOM_Y)
-        kit.via(block.cell, x, LANE, 2, 3, PAD)
-    block.m(3, a - 0.145, LANE - 0.145, b + 0.145, LANE + 0.145)
+class Half:
+    """A run of columns side by side, joined head to head, entered at its left end."""
+
+    def __init__(self, group, kind, columns, count):
+        self.group, self.kind, self.columns, self.count = group, kind, columns, count
+
+    def draw(self, block, x, level):
+        width = RSIL_WIDTH if self.kind == "rsil" else RHIGH_WIDTH
+        pitch = RSIL_PITCH if self.kind == "rsil" else RHIGH_WIDTH + SPACE
+        for index in range(self.columns):
+            column(block, self.kind, self.count, x + index * pitch, self.group["switch"])
+            if index:
+                strap(block, (x + (index - 1) * pitch, width), (x + index * pitch, width), level)
+            level = "top" if level == "bottom" else "bottom"
+        self.entry = x + width / 2
+        self.exit = x + (self.columns - 1) * pitch + width / 2
+        self.level = level
+        return x + (self.columns - 1) * pitch + width
+
+
+def groups():
+    """The string in order from TOP, each group with its halves and end nets; the last pair apart."""
+    first = "p" + PAIRS[0][0]
+    found = [
+        dict(name="section rsil", kind="rsil", columns=SECTION_RSIL // 2, count=1, ends=("TOP", "nsec"),
+             switch="section"),
+        dict(name="section rhigh", kind="segment", columns=1, count=SECTION_RHIGH // 2, ends=("TOP", "nsec"),
+             switch="section"),
+        dict(name="fixed rhigh", kind="segment", columns=1, count=RHIGH_SEGMENTS // 2, ends=("nsec", "nmid")),
+        dict(name="fixed rsil", kind="rsil", columns=RSIL_FIXED // 2, count=1, ends=("nmid", first)),
+    ]
+    for index, (label, units, bit, rhigh_when_set) in enumerate(PAIRS[:-1]):
+        top, middle, bottom = "p" + label, "m" + label, "p" + PAIRS[index + 1][0]
+        assert units % 2 == 0
+        found += [
+            dict(name=label + " rsil", kind="rsil", columns=units // 2, count=1, ends=(top, middle),
+                 switch=(bit, rhigh_when_set, "rsil")),
+            dict(name=label + " rhigh", kind="unit", columns=1, count=units // 2, ends=(middle, bottom),
+                 switch=(bit, rhigh_when_set, "rhigh")),
+        ]
+    for group in found:
+        group.setdefault("switch", None)
+        group["halves"] = [Half(group, group["kind"], group["columns"], group["count"]) for side in range(2)]
+    return found
+
+
+def gap(left, right):
+    return RSIL_PITCH - RSIL_WIDTH if left == right == "rsil" else SPACE
 
 
 def draw_string(block):
+    found = groups()
     x = 0.0
 
-    # dummy and the five fixed rhigh U's among the fixed rsil groups
+    # left dummy, the left halves from the outside in
     dummies = [x]
     block.place("rsil", RSIL, x, 0)
-    x += RSIL_PITCH + GAP - 0.5
-    fixed = []
-    groups = []
-    for count in GROUPS:
-        fixed.append(x)
-        x += RHIGH_PITCH + 2.0 + GAP
-        groups.append((x, count))
-        x += count * RSIL_PITCH - RSIL_PITCH + 0.5 + GAP
+    x += RSIL_WIDTH
+    kind = "rsil"
+    for group in found:
+        half = group["halves"][0]
+        x = half.draw(block, x + gap(kind, half.kind), "top")
+        kind = half.kind
 
-    # TOP enters the rightmost U; the chain walks the U's right to left
-    for index, ux in enumerate(fixed):
-        rhigh_u(block, ux, 2, SEGMENT_LENGTH, "bottom")
-    last = fixed[-1]
-    kit.label(block.cell, 1, "TOP", last + RHIGH_PITCH + 0.02, BOTTOM[0], last + RHIGH_PITCH + 1.98, BOTTOM[1])
-    for right, left in zip(fixed[::-1][:-1], fixed[::-1][1:]):
-        hop(block, right + 1.0, left + (1.0 if left == fixed[0] else RHIGH_PITCH + 1.0))
+    # last pair in the middle, its rsil unit down to the rhigh unit
+    label, units, bit, rhigh_when_set = PAIRS[-1]
+    assert units == 1
+    middle_start = x
+    sx = x + gap(kind, "rhigh")
+    column(block, "rsil", 1, sx, (bit, rhigh_when_set, "rsil"))
+    ux = sx + RSIL_WIDTH + RISER
+    column(block, "unit", 1, ux, (bit, rhigh_when_set, "rhigh"))
+    block.node("p" + label, sx + RSIL_WIDTH / 2, TOP_Y, 2)
+    strap(block, (sx, RSIL_WIDTH), (ux, RHIGH_WIDTH), "bottom")
+    block.node("m" + label, sx + RSIL_WIDTH + RISER / 2, BOTTOM_Y, 2)
+    block.node("VSS", ux + RHIGH_WIDTH / 2, TOP_Y, 2)
+    x = ux + RHIGH_WIDTH
+    middle = (middle_start + x + SPACE) / 2
 
-    # nmid, then the fixed rsil groups, skipping each U at the top
-    level = "bottom"
-    block.m(1, fixed[0] + RHIGH_PITCH + 0.02, BOTTOM[0], groups[0][0] + 0.48, BOTTOM[1])
-    previous = None
-    for gx, count in groups:
-        if previous is not None:
-            strap(block, (previous, 0.5), (gx, 0.5), level)
-        level, end = rsil_run(block, gx, count, level)
-        previous = end - RSIL_PITCH
-    assert level == "top"
+    # right halves from the inside out, entered where the left half left
+    kind = "rhigh"
+    for group in reversed(found):
+        left, right = group["halves"]
+        x = right.draw(block, x + gap(kind, right.kind), left.level)
+        kind = right.kind
+        link = group["name"] + " join"
+        block.join(group["ends"][0], left.entry, "top")
+        block.join(link, left.exit, left.level)
+        block.join(link, right.entry, left.level)
+        block.join(group["ends"][1], right.exit, right.level)
+        assert right.level == "top"
 
-    # switched pairs, each an rsil run then an rhigh U
-    x = previous + RSIL_PITCH
-    for label, units, bit, rhigh_when_set in PAIRS:
-        block.node("p" + label, x + 0.25 - RSIL_PITCH / 2, TOP_Y, 2)
-        strap(block, (x - RSIL_PITCH, 0.5), (x, 0.5), level)
-        level, end = rsil_run(block, x, units, level)
-        ux = end - RSIL_PITCH + 0.5 + GAP - 0.5
-        if units > 1:
-            rhigh_u(block, ux, units, UNIT_LENGTH, level)
-            strap(block, (end - RSIL_PITCH, 0.5), (ux, 2.0), level)
-            block.node("m" + label, ux - GAP / 2, TOP_Y, 2)
-            x = ux + RHIGH_PITCH + 2.0 + GAP - 0.5
-            block.m(1, ux + RHIGH_PITCH + 0.02, TOP[0], x + 0.48, TOP[1])
-        else:
-            # the last pair: one unit each, ending on VSS
-            block.place("rhigh", RHIGH_UNIT, ux, 0.08)
-            block.m(1, end - RSIL_PITCH + 0.02, BOTTOM[0], ux + 1.98, BOTTOM[1])
-            block.node("m" + label, ux - GAP / 2, BOTTOM_Y, 2)
-            x = ux + 2.0 + GAP - 0.5
-            dummies.append(x)
-            block.place("rsil", RSIL, x, 0)
-            top_head = 0.08 + UNIT_LENGTH
-            block.m(1, ux + 0.02, top_head + 0.15, x + 0.48, top_head + 0.41)
-    right = x
-
-    # dummies shorted to VSS, and the substrate tie along the bottom
+    # right dummy, dummies shorted to VSS, and the substrate tie along the bottom
+    x += RSIL_PITCH - RSIL_WIDTH
+    dummies.append(x)
+    block.place("rsil", RSIL, x, 0)
+    right = x + RSIL_WIDTH
     for dx in dummies:
         block.m(1, dx + 0.02, RAIL[0], dx + 0.48, TOP[1])
-    kit.tap(block.cell, "p", -0.5, RAIL[0], right + 1.0, RAIL[1])
-    block.node("VSS", right + 0.25, TOP_Y, 2)
-    return right
+    kit.tap(block.cell, "p", -0.5, RAIL[0], right + 0.5, RAIL[1])
+    block.node("VSS", dx + RSIL_WIDTH / 2, TOP_Y, 2)
+    return middle, right
 
 
 def nmos_switch(block, x, y, drain, gate, source):
@@ -261,8 +298,8 @@ def inverter_half(block, kind, params, x, y, bit):
     block.gate(bit + "B", x + 1.15, y + 0.15)
 
 
-def draw_switches(block, x):
-    y = ROW
+def draw_switches(block, x, row):
+    y = row
     for label, units, bit, rhigh_when_set in PAIRS:
         top, middle = "p" + label, "m" + label
         index = [p[0] for p in PAIRS].index(label)
@@ -301,8 +338,8 @@ def draw_switches(block, x):
     return x + 1.2
 
 
-def route(block, left):
-    """Nodes down to the string channel, gates up to the code channel, one Metal3 track a net."""
+def route(block, left, row):
+    """Nodes up to the string channel, gates up to the code channel, joins down to the bottom channel, one Metal3 track a net."""
     nets = sorted(block.nodes, key=lambda net: min(p[0] for p in block.nodes[net]))
     for index, net in enumerate(nets):
         y = CHANNEL_A + index * TRACK_PITCH
@@ -316,12 +353,22 @@ def route(block, left):
                 block.m(4, x - 0.145, y, x + 0.145, y0)
                 kit.via(block.cell, x, y, 3, 4, PAD)
             xs.append(x)
-        start = left if net == "VSS" else min(xs)
+        start = left if net in PORT_NETS else min(xs)
         block.m(3, start - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
-        if net == "VSS":
+        if net in PORT_NETS:
             kit.label(block.cell, 3, net, left - 0.145, y - 0.145, left + 0.5, y + 0.145)
 
-    base = ROW + 5.8
+    nets = sorted(block.joins, key=lambda net: min(block.joins[net]))
+    for index, net in enumerate(nets):
+        y = CHANNEL_B - index * TRACK_PITCH
+        xs = block.joins[net]
+        for x in xs:
+            kit.via(block.cell, x, BOTTOM_Y, 1, 2, PAD)
+            block.m(2, x - 0.145, y, x + 0.145, BOTTOM_Y)
+            kit.via(block.cell, x, y, 2, 3, PAD)
+        block.m(3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+
+    base = row + 5.8
     nets = sorted(block.gates, key=lambda net: (net != "VDD", net))
     for index, net in enumerate(nets):
         y = base + index * TRACK_PITCH
@@ -336,9 +383,47 @@ def route(block, left):
             kit.label(block.cell, 3, net, left - 0.145, y - 0.145, left + 0.5, y + 0.145)
 
 
+def offsets(block):
+    """rhigh centroid less rsil centroid, x and y, at every code, TCR 00 and TC 0 first.
+
+    A unit weighs its resistance times the square of its share of the string
+    current, which is how far a change in it moves R. That is its resistance
+    in the series string, and about a quarter of it in a section leg.
+    """
+    rsil_leg, rhigh_leg = SECTION_RSIL * OHM["rsil"], SECTION_RHIGH * OHM["segment"]
+    share = {"rsil": rhigh_leg / (rsil_leg + rhigh_leg), "rhigh": rsil_leg / (rsil_leg + rhigh_leg)}
+    found = []
+    for values in itertools.product((False, True), repeat=len(BITS)):
+        code = dict(zip(BITS, values))
+        sums = {"rsil": [0.0, 0.0, 0.0], "rhigh": [0.0, 0.0, 0.0]}
+        for material, x, y, ohm, switch in block.units:
+            if switch is None:
+                weight = ohm
+            elif switch == "section":
+                weight = ohm * share[material] ** 2
+            else:
+                bit, rhigh_when_set, half = switch
+                if (code[bit] == rhigh_when_set) != (half == "rhigh"):
+                    continue
+                weight = ohm
+            total = sums[material]
+            total[0] += weight
+            total[1] += weight * x
+            total[2] += weight * y
+        rsil, rhigh = sums["rsil"], sums["rhigh"]
+        found.append(tuple(rhigh[axis] / rhigh[0] - rsil[axis] / rsil[0] for axis in (1, 2)))
+    return found
+
+
 def draw():
     block = Block()
-    right = draw_string(block)
-    draw_switches(block, right - 125.0)
-    route(block, -0.5)
+    middle, right = draw_string(block)
+    row = CHANNEL_A + (len(block.nodes) - 1) * TRACK_PITCH + 2.3
+    draw_switches(block, middle - 7 * len(PAIRS), row)
+    route(block, -0.5, row)
+
+    found = offsets(block)
+    worst = [max((pair[axis] for pair in found), key=abs) for axis in (0, 1)]
+    print("tiltrim_rnet: rhigh less rsil centroid at TCR 00, TC 0: x %+.2f um, y %+.2f um" % found[0])
+    print("tiltrim_rnet: worst over the %d codes: x %+.2f um, y %+.2f um" % (len(found), *worst))
     return block.cell
