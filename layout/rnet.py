@@ -54,12 +54,13 @@ TRACK_PITCH = 0.6
 OHM = {"rsil": 1097.5, "segment": 9221.0, "unit": 1096.5}
 
 # Every group of the string is split in two halves drawn mirrored about the
-# middle of the array, the fixed and section parts outermost and the switched
-# pairs inwards by size. Each half is one column of rhigh or a run of rsil
-# columns, so every group has its centroid on the middle at every code.
+# middle of the array, the section and fixed groups outermost and the
+# switched pairs inwards in string order. Each half is one rhigh column or a
+# run of rsil columns, so every group, and with it each material at any code,
+# has its centroid on the middle. Only the last pair's two single units stand
+# beside it, one on either side.
 assert SECTION_RSIL % 2 == 0 and RSIL_FIXED % 2 == 0
 assert SECTION_RHIGH % 2 == 0 and RHIGH_SEGMENTS % 2 == 0
-assert max(SECTION_RHIGH, RHIGH_SEGMENTS) // 2 * (SEGMENT_LENGTH + 1.3) < LAST_END - FIRST_ORIGIN
 
 
 class Block:
@@ -107,12 +108,12 @@ def strap(block, a, b, level):
     block.m(1, min(ax0, bx0), y0, max(ax1, bx1), y1)
 
 
-def column(block, kind, count, x, switch):
+def column(block, kind, count, x, role):
     """One column of rsil, or of count rhigh segments or units, from the bottom head level to the top one."""
     if kind == "rsil":
         block.place("rsil", RSIL, x, 0)
-        block.units.append(("rsil", x + RSIL_WIDTH / 2, RSIL_LENGTH / 2, OHM["rsil"], switch))
-        return RSIL_WIDTH
+        block.units.append(("rsil", x + RSIL_WIDTH / 2, RSIL_LENGTH / 2, OHM["rsil"], role))
+        return
 
     length = SEGMENT_LENGTH if kind == "segment" else UNIT_LENGTH
     if count == 1:
@@ -128,38 +129,42 @@ def column(block, kind, count, x, switch):
             block.m(1, x + 0.7, low + length + 0.15, x + 1.3, high - 0.15)
     for y in origins:
         block.place("rhigh", dict(w="2u", l="%gu" % length), x, y)
-        block.units.append(("rhigh", x + RHIGH_WIDTH / 2, y + length / 2, OHM[kind], switch))
-    return RHIGH_WIDTH
+        block.units.append(("rhigh", x + RHIGH_WIDTH / 2, y + length / 2, OHM[kind], role))
 
 
 class Half:
-    """A run of columns side by side, joined head to head, entered at its left end."""
+    """A run of columns side by side, joined head to head, walked from its outer end inwards."""
 
-    def __init__(self, group, kind, columns, count):
-        self.group, self.kind, self.columns, self.count = group, kind, columns, count
+    def __init__(self, group):
+        self.group = group
+        self.kind = group["kind"]
+        self.width = RSIL_WIDTH if self.kind == "rsil" else RHIGH_WIDTH
+        self.pitch = RSIL_PITCH if self.kind == "rsil" else RHIGH_WIDTH + SPACE
+        self.span = (group["columns"] - 1) * self.pitch + self.width
 
-    def draw(self, block, x, level):
-        width = RSIL_WIDTH if self.kind == "rsil" else RHIGH_WIDTH
-        pitch = RSIL_PITCH if self.kind == "rsil" else RHIGH_WIDTH + SPACE
-        for index in range(self.columns):
-            column(block, self.kind, self.count, x + index * pitch, self.group["switch"])
+    def draw(self, block, x, level, leftwards):
+        xs = [x + index * self.pitch for index in range(self.group["columns"])]
+        if leftwards:
+            xs.reverse()
+        for index, cx in enumerate(xs):
+            column(block, self.kind, self.group["count"], cx, self.group["role"])
             if index:
-                strap(block, (x + (index - 1) * pitch, width), (x + index * pitch, width), level)
+                strap(block, (xs[index - 1], self.width), (cx, self.width), level)
             level = "top" if level == "bottom" else "bottom"
-        self.entry = x + width / 2
-        self.exit = x + (self.columns - 1) * pitch + width / 2
-        self.level = level
-        return x + (self.columns - 1) * pitch + width
+        self.entry, self.exit, self.level = xs[0], xs[-1], level
+
+    def head(self, end):
+        return ((self.entry if end == "entry" else self.exit), self.width)
 
 
 def groups():
-    """The string in order from TOP, each group with its halves and end nets; the last pair apart."""
+    """The string from TOP in order, each group with its end nets, the last pair apart."""
     first = "p" + PAIRS[0][0]
     found = [
         dict(name="section rsil", kind="rsil", columns=SECTION_RSIL // 2, count=1, ends=("TOP", "nsec"),
-             switch="section"),
+             role="section"),
         dict(name="section rhigh", kind="segment", columns=1, count=SECTION_RHIGH // 2, ends=("TOP", "nsec"),
-             switch="section"),
+             role="section"),
         dict(name="fixed rhigh", kind="segment", columns=1, count=RHIGH_SEGMENTS // 2, ends=("nsec", "nmid")),
         dict(name="fixed rsil", kind="rsil", columns=RSIL_FIXED // 2, count=1, ends=("nmid", first)),
     ]
@@ -168,13 +173,12 @@ def groups():
         assert units % 2 == 0
         found += [
             dict(name=label + " rsil", kind="rsil", columns=units // 2, count=1, ends=(top, middle),
-                 switch=(bit, rhigh_when_set, "rsil")),
+                 role=(bit, rhigh_when_set, "rsil")),
             dict(name=label + " rhigh", kind="unit", columns=1, count=units // 2, ends=(middle, bottom),
-                 switch=(bit, rhigh_when_set, "rhigh")),
+                 role=(bit, rhigh_when_set, "rhigh")),
         ]
     for group in found:
-        group.setdefault("switch", None)
-        group["halves"] = [Half(group, group["kind"], group["columns"], group["count"]) for side in range(2)]
+        group.setdefault("role", None)
     return found
 
 
@@ -184,56 +188,84 @@ def gap(left, right):
 
 def draw_string(block):
     found = groups()
-    x = 0.0
+    switched = {"p" + pair[0] for pair in PAIRS} | {"m" + pair[0] for pair in PAIRS}
 
-    # left dummy, the left halves from the outside in
-    dummies = [x]
-    block.place("rsil", RSIL, x, 0)
-    x += RSIL_WIDTH
-    kind = "rsil"
+    # x of the left halves from the outside in, after the left dummy
+    x, kind = RSIL_WIDTH, "rsil"
     for group in found:
-        half = group["halves"][0]
-        x = half.draw(block, x + gap(kind, half.kind), "top")
-        kind = half.kind
+        x += gap(kind, group["kind"])
+        group["x"] = x
+        group["halves"] = {"left": Half(group), "right": Half(group)}
+        x += group["halves"]["left"].span
+        kind = group["kind"]
 
-    # last pair in the middle, its rsil unit down to the rhigh unit
+    # The two section legs start on the left and end on the right at nsec.
+    # Each series group starts on the side where the last one ended, so that
+    # its end nets are straps to the neighbours and only the join between
+    # its halves crosses the middle.
+    side = "right"
+    for group in found:
+        if group["role"] == "section":
+            group["sides"] = ("left", "right")
+        else:
+            group["sides"] = (side, "left" if side == "right" else "right")
+            side = group["sides"][1]
+
+    # last pair in the middle, its rsil unit beside the last group's end
     label, units, bit, rhigh_when_set = PAIRS[-1]
     assert units == 1
-    middle_start = x
-    sx = x + gap(kind, "rhigh")
+    middle = x + (SPACE + RHIGH_WIDTH + RISER + RSIL_WIDTH + SPACE) / 2
+    if side == "right":
+        ux = x + SPACE
+        sx = ux + RHIGH_WIDTH + RISER
+        riser = sx - RISER / 2
+    else:
+        sx = x + SPACE
+        ux = sx + RSIL_WIDTH + RISER
+        riser = ux - RISER / 2
     column(block, "rsil", 1, sx, (bit, rhigh_when_set, "rsil"))
-    ux = sx + RSIL_WIDTH + RISER
     column(block, "unit", 1, ux, (bit, rhigh_when_set, "rhigh"))
-    block.node("p" + label, sx + RSIL_WIDTH / 2, TOP_Y, 2)
     strap(block, (sx, RSIL_WIDTH), (ux, RHIGH_WIDTH), "bottom")
-    block.node("m" + label, sx + RSIL_WIDTH + RISER / 2, BOTTOM_Y, 2)
+    block.node("m" + label, riser, BOTTOM_Y, 2)
     block.node("VSS", ux + RHIGH_WIDTH / 2, TOP_Y, 2)
-    x = ux + RHIGH_WIDTH
-    middle = (middle_start + x + SPACE) / 2
 
-    # right halves from the inside out, entered where the left half left
-    kind = "rhigh"
-    for group in reversed(found):
-        left, right = group["halves"]
-        x = right.draw(block, x + gap(kind, right.kind), left.level)
-        kind = right.kind
+    # both halves of every group, each walked from its outer end
+    ends = {}
+    for group in found:
+        first, second = (group["halves"][name] for name in group["sides"])
+        level = "top"
+        for half, name in zip((first, second), group["sides"]):
+            hx = group["x"] if name == "left" else 2 * middle - group["x"] - half.span
+            half.draw(block, hx, level, name == "right")
+            level = half.level
+        assert second.level == "top"
+
+        start, end = group["ends"]
         link = group["name"] + " join"
-        block.join(group["ends"][0], left.entry, "top")
-        block.join(link, left.exit, left.level)
-        block.join(link, right.entry, left.level)
-        block.join(group["ends"][1], right.exit, right.level)
-        assert right.level == "top"
+        block.join(link, first.exit + first.width / 2, first.level)
+        block.join(link, second.entry + second.width / 2, first.level)
+        if start == "TOP":
+            block.join(start, first.entry + first.width / 2, "top")
+        if start in switched:
+            block.node(start, first.entry + first.width / 2, TOP_Y, 2)
+        for before in ends.pop(start, []):
+            strap(block, before.head("exit"), first.head("entry"), "top")
+        ends.setdefault(end, []).append(second)
 
-    # right dummy, dummies shorted to VSS, and the substrate tie along the bottom
-    x += RSIL_PITCH - RSIL_WIDTH
-    dummies.append(x)
-    block.place("rsil", RSIL, x, 0)
-    right = x + RSIL_WIDTH
+    # p of the last pair
+    for before in ends.pop("p" + label):
+        strap(block, before.head("exit"), (sx, RSIL_WIDTH), "top")
+    block.node("p" + label, sx + RSIL_WIDTH / 2, TOP_Y, 2)
+    assert not ends
+
+    # dummies shorted to VSS, and the substrate tie along the bottom
+    dummies = [0.0, 2 * middle - RSIL_WIDTH]
     for dx in dummies:
+        block.place("rsil", RSIL, dx, 0)
         block.m(1, dx + 0.02, RAIL[0], dx + 0.48, TOP[1])
-    kit.tap(block.cell, "p", -0.5, RAIL[0], right + 0.5, RAIL[1])
-    block.node("VSS", dx + RSIL_WIDTH / 2, TOP_Y, 2)
-    return middle, right
+    kit.tap(block.cell, "p", -0.5, RAIL[0], dummies[-1] + RSIL_WIDTH + 0.5, RAIL[1])
+    block.node("VSS", dummies[-1] + RSIL_WIDTH / 2, TOP_Y, 2)
+    return middle
 
 
 def nmos_switch(block, x, y, drain, gate, source):
@@ -358,6 +390,8 @@ def route(block, left, row):
         if net in PORT_NETS:
             kit.label(block.cell, 3, net, left - 0.145, y - 0.145, left + 0.5, y + 0.145)
 
+    # The joins carry the string current, so their tracks are doubled in
+    # Metal4 to halve the metal in series with the resistors.
     nets = sorted(block.joins, key=lambda net: min(block.joins[net]))
     for index, net in enumerate(nets):
         y = CHANNEL_B - index * TRACK_PITCH
@@ -365,8 +399,9 @@ def route(block, left, row):
         for x in xs:
             kit.via(block.cell, x, BOTTOM_Y, 1, 2, PAD)
             block.m(2, x - 0.145, y, x + 0.145, BOTTOM_Y)
-            kit.via(block.cell, x, y, 2, 3, PAD)
-        block.m(3, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
+            kit.via(block.cell, x, y, 2, 4, PAD)
+        for level in (3, 4):
+            block.m(level, min(xs) - 0.145, y - 0.145, max(xs) + 0.145, y + 0.145)
 
     base = row + 5.8
     nets = sorted(block.gates, key=lambda net: (net != "VDD", net))
@@ -396,13 +431,13 @@ def offsets(block):
     for values in itertools.product((False, True), repeat=len(BITS)):
         code = dict(zip(BITS, values))
         sums = {"rsil": [0.0, 0.0, 0.0], "rhigh": [0.0, 0.0, 0.0]}
-        for material, x, y, ohm, switch in block.units:
-            if switch is None:
+        for material, x, y, ohm, role in block.units:
+            if role is None:
                 weight = ohm
-            elif switch == "section":
+            elif role == "section":
                 weight = ohm * share[material] ** 2
             else:
-                bit, rhigh_when_set, half = switch
+                bit, rhigh_when_set, half = role
                 if (code[bit] == rhigh_when_set) != (half == "rhigh"):
                     continue
                 weight = ohm
@@ -417,9 +452,11 @@ def offsets(block):
 
 def draw():
     block = Block()
-    middle, right = draw_string(block)
+    middle = draw_string(block)
+
+    # switch row above the string channel, its pairs centred on the middle
     row = CHANNEL_A + (len(block.nodes) - 1) * TRACK_PITCH + 2.3
-    draw_switches(block, middle - 7 * len(PAIRS), row)
+    draw_switches(block, middle - 7.0 * len(PAIRS), row)
     route(block, -0.5, row)
 
     found = offsets(block)
