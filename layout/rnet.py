@@ -423,7 +423,9 @@ def offsets(block):
 
     A unit weighs its resistance times the square of its share of the string
     current, which is how far a change in it moves R. That is its resistance
-    in the series string, and about a quarter of it in a section leg.
+    in the series string, and about a quarter of it in a section leg. A
+    switched unit counts only at the codes where its half of the pair is not
+    shorted.
     """
     rsil_leg, rhigh_leg = SECTION_RSIL * OHM["rsil"], SECTION_RHIGH * OHM["segment"]
     share = {"rsil": rhigh_leg / (rsil_leg + rhigh_leg), "rhigh": rsil_leg / (rsil_leg + rhigh_leg)}
