@@ -63,6 +63,25 @@ def test_tc_pick_on_the_fitted_die():
     assert drifts[best] == min(drifts.values())
 
 
+def test_pick_beyond_the_limit_is_refused():
+    base = fitted()
+    nominal = codes.NOMINAL
+    f27 = base.frequency(nominal, 27.0)
+
+    def read(chosen, temp):
+        return f27 * (1.04 if temp > 27.0 else 1.0)
+
+    with pytest.raises(trim.PickError):
+        trim.procedure(base, read, lambda anchored, chosen: pytest.fail("the SAR ran after a refused pick"))
+
+
+def test_frequency_curvature():
+    frequency = {temp: 32768 * (1 + 2e-6 * (temp - 27) + 0.5e-6 * (temp - 27) ** 2) for temp in trim.CHECK_TEMPS}
+    tc1, tc2 = trim.curvature(frequency)
+    assert tc1 == pytest.approx(2.0, abs=0.05)
+    assert tc2 == pytest.approx(0.5, abs=0.01)
+
+
 @TOOLS
 def test_procedure_on_shifted_dies(tmp_path):
     base = fitted()
@@ -73,11 +92,16 @@ def test_procedure_on_shifted_dies(tmp_path):
         def search(anchored, chosen):
             return model.sar(anchored, tmp_path / f"die{index}", chosen, "a shifted test die")[0]
 
-        result = trim.procedure(base, lambda chosen, temp: die.frequency(chosen, temp), search)
-        error = 100 * (result.frequency[27.0] / codes.TARGET_HZ - 1)
-        drift = max(abs(result.frequency[temp] / result.frequency[27.0] - 1) for temp in trim.CHECK_TEMPS) * 100
         shifts = {"r_scale": 1.0, "split": "none", "tc1_ppm": 0.0, **shifts}
         die_name = f"r_scale {shifts['r_scale']:.2f}, split {shifts['split']}, TC1 {shifts['tc1_ppm']:+.0f} ppm/K"
+        try:
+            result = trim.procedure(base, lambda chosen, temp: die.frequency(chosen, temp), search)
+        except trim.PickError as refused:
+            print(f"{die_name}: {refused}")
+            misses.append(die_name)
+            continue
+        error = 100 * (result.frequency[27.0] / codes.TARGET_HZ - 1)
+        drift = max(abs(result.frequency[temp] / result.frequency[27.0] - 1) for temp in trim.CHECK_TEMPS) * 100
         print(f"{die_name}: {result.chosen}, error {error:+.3f} %, drift {drift:.3f} %")
         if abs(error) > 0.3 or drift > 1.0:
             misses.append(die_name)

@@ -6,6 +6,8 @@ sees it, and the SAR of rtl/tiltrim_trim.sv searches FC on the model anchored
 to the die's 27 C reading.
 """
 
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -18,6 +20,13 @@ TC_CODES = tuple((window, code) for window in WINDOW_UNITS for code in range(-8,
 DRIFT_TEMPS = np.arange(-40.0, 85.5, 1.0)
 PERIODS = 4
 VDD = 1.2
+
+# the specification's drift limit, which no pick may be predicted to exceed
+DRIFT_LIMIT_PCT = 1.0
+
+
+class PickError(ValueError):
+    pass
 
 
 def units(tc_code):
@@ -91,18 +100,20 @@ def procedure(fitted, read, search):
     """The six steps on one die.
 
     read(codes, temp) gives the die's frequency in Hz at 1.2 V, and
-    search(model, codes) the SAR's FC on a model at 27 C.
+    search(model, codes) the SAR's FC on a model at 27 C. The readings of
+    one step do not depend on each other and run side by side.
     """
     nominal = codes.NOMINAL
     count = 0
 
-    def reading(chosen, temp):
+    def readings(points):
         nonlocal count
-        count += 1
-        return read(chosen, temp)
+        count += len(points)
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            return list(pool.map(lambda point: read(*point), points))
 
     # 1, 2: nominal codes at 27 and 85 C, first pick
-    f27, f85 = reading(nominal, 27.0), reading(nominal, 85.0)
+    f27, f85 = readings([(nominal, 27.0), (nominal, 85.0)])
     untrimmed = (f27, f85)
     first, _, _ = pick_tc(fitted, nominal, f27, f85)
 
@@ -112,8 +123,14 @@ def procedure(fitted, read, search):
     read_codes = nominal
     if first != (nominal.tcr, nominal.tc):
         read_codes = with_tc(nominal, first)
-        f27, f85 = reading(read_codes, 27.0), reading(read_codes, 85.0)
+        f27, f85 = readings([(read_codes, 27.0), (read_codes, 85.0)])
     tc_code, predicted, die = pick_tc(fitted, read_codes, f27, f85)
+
+    # A pick predicted beyond the limit means the model or a reading is wrong,
+    # and its codes must not reach the die.
+    if predicted > DRIFT_LIMIT_PCT:
+        raise PickError(f"the model predicts {predicted:.3g} % of drift for its pick TCR {tc_code[0]:02b}, "
+                        f"TC {tc_code[1]:+d}, beyond {DRIFT_LIMIT_PCT:g} %; no codes written")
 
     # 4: SAR on the model anchored to the last 27 C reading
     anchored = replace(die, anchor=1 / (f27 * die.period(read_codes, 27.0)))
@@ -123,17 +140,26 @@ def procedure(fitted, read, search):
 
     # 5: the SAR's code and its neighbour on transistors
     neighbour = sar_fc + 1 if sar_fc < codes.FC_TOP else sar_fc - 1
-    at27 = {fc: reading(replace(chosen, fc=fc), 27.0) for fc in (sar_fc, neighbour)}
+    pair = (sar_fc, neighbour)
+    at27 = dict(zip(pair, readings([(replace(chosen, fc=fc), 27.0) for fc in pair])))
     best = min(at27, key=lambda fc: abs(at27[fc] / codes.TARGET_HZ - 1))
     chosen = replace(chosen, fc=best)
 
     # 6: check over temperature
     frequency = {27.0: at27[best]}
-    for temp in CHECK_TEMPS:
-        if temp not in frequency:
-            frequency[temp] = reading(chosen, temp)
+    others = [temp for temp in CHECK_TEMPS if temp not in frequency]
+    frequency.update(zip(others, readings([(chosen, temp) for temp in others])))
+    frequency = {temp: frequency[temp] for temp in CHECK_TEMPS}
     return Result(chosen=chosen, frequency=frequency, untrimmed=untrimmed, first=first,
                   predicted_drift=predicted, anchor=anchored.anchor, sar_fc=sar_fc, readings=count)
+
+
+def curvature(frequency):
+    """TC1 in ppm/K and TC2 in ppm/K^2 of a frequency, quadratic about 27 C."""
+    temps = np.asarray(list(frequency)) - 27.0
+    ratio = np.log(np.asarray(list(frequency.values())) / frequency[27.0])
+    tc2, tc1, _ = np.polyfit(temps, ratio, 2)
+    return 1e6 * tc1, 1e6 * tc2
 
 
 def name(temp):
@@ -147,11 +173,17 @@ def main():
     for note in fitted.notes:
         print(note)
 
-    runs = []
+    runs, labels = [], []
+    lock = threading.Lock()
 
     def read(chosen, temp):
         period_us = 33.0 if chosen.fc != codes.NOMINAL.fc else oscillator.LONGEST_PERIOD_US
-        figures = oscillator.run(f"read_{len(runs)}_{name(temp)}", chosen, VDD, temp, PERIODS, period_us=period_us)
+        label = f"read_{chosen.tcr}{chosen.tc:+d}_{chosen.range}_{chosen.fc}_{name(temp)}"
+        with lock:
+            labels.append(label)
+            repeat = labels.count(label) - 1
+        figures = oscillator.run(f"{label}_{repeat}" if repeat else label, chosen, VDD, temp, PERIODS,
+                                 period_us=period_us)
         runs.append(figures)
         print(f"read {chosen} at {temp:g} C: {figures['freq_hz']:.2f} Hz")
         return figures["freq_hz"]
@@ -189,6 +221,9 @@ def main():
         print(f"model_err_{name(temp)}_pct = {errors[temp]:.4g}")
     print(f"trimmed_freq_hz = {frequency[27.0]:.7g}")
     print(f"freq_err_pct = {100 * (frequency[27.0] / codes.TARGET_HZ - 1):.4g}")
+    tc1, tc2 = curvature(frequency)
+    print(f"freq_tc1_ppm = {tc1:.4g}")
+    print(f"freq_tc2_ppm = {tc2:.4g}")
     print(f"drift_pct = {abs(clock.worst(list(drift_by_temp.values()))):.4g}")
     print(f"model_err_pct = {abs(clock.worst(list(errors.values()))):.4g}")
     print(f"settle_pct = {clock.worst([figures['settle_pct'] for figures in runs]):.4g}")
