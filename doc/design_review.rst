@@ -219,10 +219,18 @@ its extraction.
      - rsil and rhigh drawn in two separate fields see different gradients,
        so the TC1 of the mix differs from the simulated one.
      - erodes drift
-     - The five fixed rhigh pairs stand between the fixed rsil groups and
-       each switched pair's rhigh beside its rsil, with dummy columns at
-       both ends.
-     - ``signoff/tiltrim_rnet.toml`` (DRC, LVS, ``switch_resistance``);
+     - Every group of the string (both legs of the curvature section, the
+       fixed rhigh and rsil, and each switched pair's rsil and rhigh) is
+       split into two halves drawn as mirror images about the middle of the
+       array, with dummy columns at both ends. Every rhigh column spreads
+       its units over the full height of the rsil columns. The first
+       drawing placed the fixed rhigh at the foot of the rsil columns and
+       the pairs at the top, so the two centroids stood 12.7 to 33.6 um
+       apart in y and -46.6 to +22.0 um in x over the 64 codes, although
+       this row claimed a shared one.
+     - ``make layout`` prints the centroid offset at TCR 00, TC 0 (x -0.02,
+       y 0.00 um) and its worst over the 64 codes (x -0.03, y 0.00 um);
+       ``signoff/tiltrim_rnet.toml`` (DRC, LVS, ``switch_resistance``);
        rows ``drift`` and ``trimmed_freq`` with the trim on the extracted
        network.
    * - 24
