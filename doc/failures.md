@@ -267,7 +267,7 @@ count after it was lost. The bench now holds `rst_n` high for one tester
 period and then pulls it low. Start is also changed on the falling tester
 edge, to avoid a race with the flops that sample it.
 
-## Drift stretch goal out of reach
+## Drift floor from the string's curvature
 
 The 0.5 % stretch row was tried three times on the same string, each
 recorded in a CI or bench run:
@@ -285,8 +285,16 @@ recorded in a CI or bench run:
    extracted (CI run on commit 7399fd5). The model's best code over all 48
    predicts 0.59 % at tt, so no code of the string reaches 0.5 %.
 
-A curvature correction, for example a second string section with a
-different TC2 or a temperature-dependent code, is not built.
+The fourth attempt removed the floor in the string itself. A fixed section
+of 68 rsil units beside 8 rhigh segments, about 19 % of R at the NR end,
+has a TC2 of about -6 ppm/K^2, because the squares of the two legs' TC1
+add in the parallel conductance, and it cancels the +1.35 ppm/K^2 of the
+series part. The fixed string was shortened to keep R at 200 kohm. The
+`rnet` bench then reads a TC2 of -0.016 ppm/K^2 at the centre code, and the
+model's block runs give the frequency a TC2 of +0.018, +0.008 and
++0.099 ppm/K^2 at tt, slow and fast (schematic). The first trim at typical
+on the schematic drifted 0.090 % (`signoff sim signoff/tiltrim.toml trim
+--corner tt --schematic` on commit 48d5ace).
 
 ## Icarus ahead of ngspice in the co-simulation
 
