@@ -91,6 +91,12 @@ trim-split: venv
 	    >> build/trim-split.log 2>&1 || { echo "trim at $$corner failed" >> build/trim-split.log; status=1; }; \
 	done; cat build/trim-split.log; exit $$status
 
+# the trim at ff with wcs passives and 1.2 V, which the ranges allow
+trim-crossing: venv
+	mkdir -p build
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml trim --corner ff_wcs --samples 0 \
+	  > build/trim-crossing.log 2>&1; status=$$?; cat build/trim-crossing.log; exit $$status
+
 # RAMP leakage path by path at the fast corner, on the schematic
 leak-paths: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml rampleak_paths --corner fast --schematic --samples 0

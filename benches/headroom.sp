@@ -11,6 +11,20 @@ option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 klu
 stop when v(xdut.ramp) > 0.29
 tran 20n 80u 0 500n uic
 let last = length(time) - 1
+
+* stop on a false operating point of the loop
+* A working loop holds NR a few mV below VREF, and PG and the booster
+* outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
+let nr_mv = 1000*(v(xdut.nr)[last] - v(vref)[last])
+let pg_now = v(xdut.pg)[last]
+let g5_now = v(xdut.xota.g5)[last]
+let g6_now = v(xdut.xota.g6)[last]
+let rail = v(vdd)[last] - 0.3
+if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+  quit 1
+end
+
 let ramp_mv = v(xdut.ramp)[last]*1000
 let pg_v = v(xdut.pg)[last]
 echo "ramp_mv = $&ramp_mv"

@@ -33,6 +33,18 @@ Vifb ifb 0 0.35
 .control
 set num_threads=1
 op
+* stop on a false operating point of the loop
+* A working loop holds NR a few mV below VREF, and PG and the booster
+* outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
+let nr_mv = 1000*(v(top) - v(vref))
+let pg_now = v(pg)
+let g5_now = v(xota.g5)
+let g6_now = v(xota.g6)
+let rail = v(vdd) - 0.3
+if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+  quit 1
+end
 let inr = i(Vnr)
 let iramp = i(Vramp)
 let err = 100*(inr/(8*iramp) - 1)
@@ -49,11 +61,31 @@ echo "pg_v = $&pg"
 * ramp current at both ends of its swing
 alter Vramp dc = 0
 op
+* loop check
+let nr_mv = 1000*(v(top) - v(vref))
+let pg_now = v(pg)
+let g5_now = v(xota.g5)
+let g6_now = v(xota.g6)
+let rail = v(vdd) - 0.3
+if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+  quit 1
+end
 let i0 = 1e9*i(Vramp)
 echo "iramp_0v_na = $&i0"
 set izero = $&i0
 alter Vramp dc = 0.35
 op
+* loop check
+let nr_mv = 1000*(v(top) - v(vref))
+let pg_now = v(pg)
+let g5_now = v(xota.g5)
+let g6_now = v(xota.g6)
+let rail = v(vdd) - 0.3
+if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+  quit 1
+end
 let i350 = 1e9*i(Vramp)
 echo "iramp_350mv_na = $&i350"
 let droop = 100*(i350/$izero - 1)

@@ -32,6 +32,17 @@ XMfb ifb ifb 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 .control
 set num_threads=1
 op
+
+* stop where the servo found no solution
+* A working gate sits about 0.55 V below VDD, so PG on either clamp of the
+* servo, or inside these bounds of a rail, is a false solution.
+let pg_now = v(pg)
+let rail = v(vdd) - 0.3
+if pg_now < 0.25 | pg_now > rail
+  echo "Error: the servo left PG at $&pg_now V"
+  quit 1
+end
+
 let inr = i(Vnr)
 let iramp = i(Vramp)
 let err = 100*(inr/(8*iramp) - 1)

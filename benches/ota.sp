@@ -47,6 +47,20 @@ set margin = 1000
 * nominal supply, then the bottom of a 50 mVpp ripple
 foreach drop 0 0.025
   op
+
+  * stop on a false operating point of the loop
+  * A working loop holds NR a few mV below VREF, and PG and the booster
+  * outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
+  let nr_mv = 1000*(v(nr) - v(vref))
+  let pg_now = v(pg)
+  let g5_now = v(xota.g5)
+  let g6_now = v(xota.g6)
+  let rail = v(vdd) - 0.3
+  if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+    echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+    quit 1
+  end
+
   let vnow = v(vsup)
   let vset = vnow + 0.000001
   set vsupply = $&vnow
@@ -55,6 +69,20 @@ foreach drop 0 0.025
   let nrerr = 1000*(v(nr) - v(vref))
   set nrerrval = $&nrerr
   dc Vdiff -0.006 0.006 4e-6
+
+  * the loop through the sweep
+  let rail = vecmin(v(vdd)) - 0.3
+  let nr_worst = 1000*vecmax(abs(v(nr) - v(vref)))
+  let pg_low = vecmin(v(pg))
+  let pg_high = vecmax(v(pg))
+  let g5_low = vecmin(v(xota.g5))
+  let g5_high = vecmax(v(xota.g5))
+  let g6_low = vecmin(v(xota.g6))
+  let g6_high = vecmax(v(xota.g6))
+  if nr_worst > 10 | pg_low < 0.25 | pg_high > rail | g5_low < 0.1 | g5_high > rail | g6_low < 0.1 | g6_high > rail
+    echo "Error: false operating point of the V2I loop in the sweep, NR up to $&nr_worst mV from VREF, PG $&pg_low to $&pg_high V, g5 $&g5_low to $&g5_high V, g6 $&g6_low to $&g6_high V"
+    quit 1
+  end
   let pg = $pgval
   let vin = v(inp_dut) - v(vref)
   let out = v(out_dut)

@@ -28,8 +28,21 @@ Vin inp inp_base dc 0 ac 1
 .control
 set num_threads=1
 op
-let outdc = v(out)
+
+* stop on a false operating point
+* Working, the servo holds OUT with the input a few mV from VREF and the
+* booster outputs g5 and g6 at least 60 mV inside these bounds.
 let vos = 1000*(v(inp) - v(vref))
+let out_err = 1000*(v(out) - v(vdd) + 0.6)
+let g5_now = v(xota.g5)
+let g6_now = v(xota.g6)
+let rail = v(vdd) - 0.3
+if abs(vos) > 10 | abs(out_err) > 10 | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+  echo "Error: false operating point of the OTA, input $&vos mV from VREF, OUT $&out_err mV from its target, g5 $&g5_now V, g6 $&g6_now V"
+  quit 1
+end
+
+let outdc = v(out)
 echo "out_v = $&outdc"
 echo "vin_mv = $&vos"
 ac lin 1 1m 1m

@@ -50,6 +50,9 @@ CWpg pg 0 10f
 set num_threads=1
 * KLU solves the extracted blocks' coupled matrix three times faster than Sparse
 option klu
+* Each AC analysis solves the loop's operating point at its code again, and
+* keepopinfo keeps that point in the plot before it for the check below.
+option keepopinfo
 op
 let vhigh = v(vsup)
 set vhigh = $&vhigh
@@ -63,6 +66,22 @@ foreach window 0 1 2
   alter Vtc2 dc = $vhigh*(floor($code/4) - 2*floor($code/8))
   alter Vtc3 dc = $vhigh*(floor($code/8) - 2*floor($code/16))
   ac dec 20 1 100meg
+
+  * stop on a false operating point of the loop
+  * A working loop holds NR a few mV below VREF, and PG and the booster
+  * outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
+  setplot previous
+  let nr_mv = 1000*(v(nr) - v(vref))
+  let pg_now = v(pg)
+  let g5_now = v(xota.g5)
+  let g6_now = v(xota.g6)
+  let rail = v(vdd) - 0.3
+  if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+    echo "Error: false operating point of the V2I loop at TCR $window, TC $code, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+    quit 1
+  end
+  setplot next
+
   let loop = -v(nr)/v(inp)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)

@@ -1,6 +1,7 @@
 """Block runs behind the real-number model, at the bench's own corner."""
 
 import re
+import sys
 
 from . import sim
 
@@ -17,6 +18,25 @@ PROBE_HZ = 1e4
 
 # slope of the ramp at a trimmed code, VREF over the period less about 0.8 us
 RAMP_SLOPE = VREF / (1 / 32768.0 - 0.8e-6)
+
+# bounds of a working V2I loop, in V
+# NR sits 0.5 to 3.6 mV below VREF over the corners and crossings (fast,
+# 85 C the most), and the bound leaves room for the OTA's random offset in
+# the mismatch samples. PG (0.52 to 0.81 V) and the booster outputs g5 and
+# g6 (0.16 to 0.55 V) keep at least 60 mV inside their bounds.
+NR_OFFSET = 0.010
+PG_LOW, PG_BELOW_VDD = 0.25, 0.3
+BOOST_LOW, BOOST_BELOW_VDD = 0.1, 0.3
+SINGULAR = re.compile(r"singular matrix", re.I)
+
+# starts for the loop's operating point, tried in turn
+# Newton's gmin and source stepping can leave the self-biased loop without
+# current, or with a booster latched at ground, and which start lands where
+# changes with the corner. Each start sets the working values as node sets
+# and shunts every node with a tenth of gmin or less, which keeps the solver
+# off the singular pivots of the string taps behind open TC switches. The
+# first start whose points all check out is kept.
+LOOP_SHUNTS = (1e15, 1e14, 1e13)
 
 
 def wire(net):
@@ -64,8 +84,21 @@ def rnet(temp):
 
 # V2I loop and mirror
 
-def mirror(temp, vdd):
-    """Ramp current at each RAMP level and the mirror's capacitance on RAMP, TC code 0."""
+def check_loop(point, vdd, where):
+    """Raise unless an operating point of the V2I loop is one that the circuit holds."""
+    problems = []
+    if abs(point["nr"] - VREF) > NR_OFFSET:
+        problems.append(f"NR at {point['nr']:.4g} V, {1e3 * (point['nr'] - VREF):+.3g} mV from VREF")
+    if not PG_LOW <= point["pg"] <= vdd - PG_BELOW_VDD:
+        problems.append(f"PG at {point['pg']:.4g} V")
+    for name in ("g5", "g6"):
+        if not BOOST_LOW <= point[name] <= vdd - BOOST_BELOW_VDD:
+            problems.append(f"booster output {name} at {point[name]:.4g} V")
+    if problems:
+        raise sim.SimulationError(f"{where}: false operating point of the V2I loop ({', '.join(problems)})")
+
+
+def loop_deck(temp, vdd, shunt):
     body = "\n".join([
         sim.header(temp), f".include {sim.setting('NETLIST')}", ".option klu",
         f"VSUP vsup 0 {vdd:g}", "RSUP vsup vdd 10",
@@ -79,20 +112,49 @@ def mirror(temp, vdd):
         # loads as the comparator and the array give them
         "XMCMP icmp icmp 0 0 sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u",
         "VIOS ios 0 0.15", "VIFB ifb 0 0.35",
-        # The self-biased loop also has a state without current.
-        ".nodeset v(pg)=0.6",
+        # working values, because the self-biased loop also has a state without current
+        f".nodeset v(pg)={vdd - 0.55:.3g} v(nr)={VREF} v(xota.g5)=0.35 v(xota.g6)=0.35",
     ])
-    control = ["option reltol=1e-6 abstol=1e-15"]
-    for level in RAMP_LEVELS:
-        control += [f"alter VRAMP dc={level:g}", "op", "print i(vramp)",
-                    f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                    f"let cx = imag(i(vramp)) / (2 * pi * {PROBE_HZ:g})", "print cx"]
-    log = sim.run(f"mirror_{temp:+.0f}_{vdd:.2f}", sim.deck("tiltrim V2I loop and mirror", body, "\n".join(control)))
-    currents = values(log, r"i\(vramp\)")
-    capacitances = [-value for value in values(log, "cx")]
-    if len(currents) != len(RAMP_LEVELS) or len(capacitances) != len(RAMP_LEVELS):
-        raise sim.SimulationError("the mirror run printed too few points")
-    return currents, simpson(capacitances)
+    # Each AC analysis solves its own operating point, so the current and
+    # the loop's nodes are read from that point (keepopinfo).
+    control = [f"option reltol=1e-6 abstol=1e-15 rshunt={shunt:g} keepopinfo"]
+    for index, level in enumerate(RAMP_LEVELS, start=1):
+        control += [f"alter VRAMP dc={level:g}", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                    f"let cx = imag(i(vramp)) / (2 * pi * {PROBE_HZ:g})",
+                    f"let iramp = op{index}.i(vramp)", f"let nr_v = op{index}.v(nr)", f"let pg_v = op{index}.v(pg)",
+                    f"let g5_v = op{index}.v(xota.g5)", f"let g6_v = op{index}.v(xota.g6)",
+                    "print cx iramp nr_v pg_v g5_v g6_v"]
+    return sim.deck("tiltrim V2I loop and mirror", body, "\n".join(control))
+
+
+def loop_points(log, vdd, where):
+    """Check every operating point of one loop run; return the ramp currents and capacitances."""
+    if SINGULAR.search(log):
+        raise sim.SimulationError(f"{where}: ngspice warned of a singular matrix")
+    names = ("iramp", "cx", "nr_v", "pg_v", "g5_v", "g6_v")
+    table = {name: values(log, name) for name in names}
+    if any(len(found) != len(RAMP_LEVELS) for found in table.values()):
+        raise sim.SimulationError(f"{where}: the mirror run printed too few points")
+    for index, level in enumerate(RAMP_LEVELS):
+        point = {name.removesuffix("_v"): found[index] for name, found in table.items()}
+        check_loop(point, vdd, f"{where}, RAMP {level:g} V")
+    return table["iramp"], [-value for value in table["cx"]]
+
+
+def mirror(temp, vdd):
+    """Ramp current at each RAMP level and the mirror's capacitance on RAMP, TC code 0."""
+    failures = []
+    for attempt, shunt in enumerate(LOOP_SHUNTS):
+        name = f"mirror_{temp:+.0f}_{vdd:.2f}" + (f"_retry{attempt}" if attempt else "")
+        try:
+            currents, capacitances = loop_points(sim.run(name, loop_deck(temp, vdd, shunt)), vdd, name)
+        except sim.SimulationError as error:
+            failures.append(str(error))
+            if attempt < len(LOOP_SHUNTS) - 1:
+                print(f"{error}; rerun with a {LOOP_SHUNTS[attempt + 1]:g} ohm shunt", file=sys.stderr)
+            continue
+        return currents, simpson(capacitances)
+    raise sim.SimulationError("no start gave a working V2I loop: " + "; ".join(failures))
 
 
 # capacitor array

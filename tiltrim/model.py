@@ -22,6 +22,18 @@ STARTUP_TIME = 25e-6
 TESTER_HZ = 1048576.0
 WINDOW_CYCLES = 2 ** 16
 
+# bounds of the mirror block runs that a working loop gives
+# The ramp current moves by at most 0.04 % across RAMP and the mirror error
+# stays within 1.3 % at tt, slow and fast and at the crossings. The error
+# bound adds the OTA's random offset (10 mV of NR is 3.3 %) and the 0.5 % of
+# the mirror's ratio row for the mismatch samples.
+RAMP_SPREAD = 0.0025
+MIRROR_ERROR = 0.04
+
+
+class FitError(ValueError):
+    pass
+
 
 def quadratic(temps, readings):
     """Value at 27 C and the relative TC1 and TC2 of three readings."""
@@ -113,6 +125,26 @@ class Model:
                    anchor=values[("anchor", None)])
 
 
+def mirror_error(currents, r):
+    """Ramp current against VREF / 8 R, averaged over the RAMP levels."""
+    return blocks.simpson([blocks.VREF / (8 * r * current) for current in currents]) - 1
+
+
+def check_mirror(where, currents, r):
+    """The mirror error of one block run, refused where no working loop gives it."""
+    spread = (max(currents) - min(currents)) / abs(blocks.simpson(currents))
+    levels = ", ".join(f"{level:g}" for level in blocks.RAMP_LEVELS)
+    shown = ", ".join(f"{1e9 * current:.4g}" for current in currents)
+    if spread > RAMP_SPREAD:
+        raise FitError(f"mirror run at {where}: the ramp current moves by {100 * spread:.3g} % across RAMP "
+                       f"{levels} V ({shown} nA), beyond the {100 * RAMP_SPREAD:g} % of a working loop")
+    error = mirror_error(currents, r)
+    if abs(error) > MIRROR_ERROR:
+        raise FitError(f"mirror run at {where}: a mirror error of {100 * error:.3g} % ({shown} nA), "
+                       f"beyond the {100 * MIRROR_ERROR:g} % of a working loop")
+    return error
+
+
 def fit():
     """The model of this corner and sample, from its block runs."""
     temps = blocks.TEMPS
@@ -124,13 +156,11 @@ def fit():
     nominal = [table[NOMINAL_CODE] for table in tables]
 
     # V2I loop and mirror: the ramp current against VREF / 8 R at the nominal code
-    def mirror_error(currents, r):
-        return blocks.simpson([blocks.VREF / (8 * r * current) for current in currents]) - 1
-
     loop = [blocks.mirror(temp, VDD) for temp in temps]
-    errors = [mirror_error(currents, r) for (currents, _), r in zip(loop, nominal)]
+    errors = [check_mirror(f"{temp:g} C", currents, r) for temp, (currents, _), r in zip(temps, loop, nominal)]
     supply_loop = [blocks.mirror(REFERENCE_TEMP, vdd) for vdd in supplies]
-    supply_errors = [mirror_error(currents, nominal[1]) for currents, _ in supply_loop]
+    supply_errors = [check_mirror(f"{REFERENCE_TEMP:g} C, {vdd:g} V", currents, nominal[1])
+                     for vdd, (currents, _) in zip(supplies, supply_loop)]
     mirror_terms = np.polyfit(np.asarray(temps) - REFERENCE_TEMP, errors, 2)[::-1]
     mirror = (float(mirror_terms[0]), float(mirror_terms[1]), float(mirror_terms[2]),
               (supply_errors[1] - supply_errors[0]) / (2 * blocks.SUPPLY_STEP))
