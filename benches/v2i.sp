@@ -65,22 +65,42 @@ foreach window 0 1 2
   alter Vtc1 dc = $vhigh*(floor($code/2) - 2*floor($code/4))
   alter Vtc2 dc = $vhigh*(floor($code/4) - 2*floor($code/8))
   alter Vtc3 dc = $vhigh*(floor($code/8) - 2*floor($code/16))
-  ac dec 20 1 100meg
 
   * stop on a false operating point of the loop
   * A working loop holds NR a few mV below VREF, and PG and the booster
   * outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
-  setplot previous
-  let nr_mv = 1000*(v(nr) - v(vref))
-  let pg_now = v(pg)
-  let g5_now = v(xota.g5)
-  let g6_now = v(xota.g6)
-  let rail = v(vdd) - 0.3
-  if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
-    echo "Error: false operating point of the V2I loop at TCR $window, TC $code, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
-    quit 1
+  * KLU reports a singular matrix at some codes of the extracted string,
+  * and its gmin stepping then lands in the state without current, so a
+  * refused point is solved once more with Sparse.
+  set sparse = 0
+  set solved = 0
+  while $solved = 0
+   ac dec 20 1 100meg
+   setplot previous
+   let nr_mv = 1000*(v(nr) - v(vref))
+   let pg_now = v(pg)
+   let g5_now = v(xota.g5)
+   let g6_now = v(xota.g6)
+   let rail = v(vdd) - 0.3
+   set refused = 0
+   if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+    set refused = 1
+   end
+   set point = "NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+   setplot next
+   if $refused = 0
+    set solved = 1
+   else
+    if $sparse = 1
+     echo "Error: false operating point of the V2I loop at TCR $window, TC word $code with KLU and Sparse, $point"
+     quit 1
+    end
+    echo "note: false operating point with KLU at TCR $window, TC word $code, $point; solved again with Sparse"
+    set sparse = 1
+    option sparse
+   end
   end
-  setplot next
+  option klu
 
   let loop = -v(nr)/v(inp)
   let loopdb = db(loop)

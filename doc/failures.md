@@ -332,3 +332,38 @@ mismatched die. Two attempts are recorded, both from block runs of the
 An offset auto-zero, or larger devices with more bias current to hold the
 margin, is not built. The row `ramp_leakage` holds the budget at every
 corner without mismatch (84.1 pA at fast, CI run on commit 7399fd5).
+
+## False operating point in the model's block runs
+
+A trim at a crossing that the specification's ranges allow, ff transistors
+with wcs passives trimmed at 1.2 V, drifted +3.2 % at -40 C on an earlier
+commit. The mirror block run at -40 C had landed, after a singular-matrix
+warning at the mirror's VCAS, in a point with NR at 0.117 V and the booster
+output g5 at 1.3 mV, and read a ramp current of 152.9, 93.5 and 59.8 nA at
+RAMP 0, 0.15 and 0.29 V. A transient from that point returns to NR = VREF
+within 50 us, so the point is no state of the circuit. The fit took a
+mirror error of 69 % at -40 C, and the procedure picked the last TC code
+(TCR 01, TC -8) while predicting 38.7 % of drift for it.
+
+Every loop run now starts from node sets at the working values (PG, NR at
+VREF, g5 and g6), checks NR within 10 mV of VREF and PG, g5 and g6 inside
+their ranges, and refuses a log with a singular-matrix warning. A refused
+run is solved again with a larger solver shunt (1e15, then 1e14 and
+1e13 ohm on every node, far below the circuit's own conductances), and it
+fails only when all three are refused. The fit refuses a ramp current that
+moves more than 0.25 % across RAMP or a mirror error over 4 %
+(`tests/test_fit.py` feeds it the run above), and the procedure writes no
+codes for a pick whose predicted drift exceeds 1 %. The same crossing now
+trims to TCR 00, TC -3 with 0.222 % of drift on the schematic
+(`make trim-crossing` run with `--schematic` on commit a4cc6be).
+
+## False operating point in the V2I loop bench
+
+With the redrawn string, the `v2i` bench at the slow corner stopped at
+TCR 00, TC -8 on its new check, with NR at 0 V, and at two codes of the
+TCR 10 window. KLU reported a singular matrix at nodes of the extracted
+string, and the gmin stepping that followed landed in the loop's state
+without current. A transient from TC +7 to TC -8 held NR at 0.2995 V, and
+Sparse solved the same codes without a warning, at 65.5 to 65.7 degrees.
+A refused point is now solved once more with Sparse, and the bench stops
+only when both solvers are refused.
