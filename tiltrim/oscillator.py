@@ -11,9 +11,16 @@ def stop_us(period_us, periods):
     return sim.ENABLE_US + SETTLE_US + (measure.SKIP_EDGES + periods + 0.5) * period_us
 
 
-def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_vpp=0.0):
-    """Figures of one transient, plus its clock over exactly the periods asked for."""
-    plot = sim.oscillator(name, chosen, vdd, temp, stop_us(period_us, periods), ripple_vpp)
+def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_vpp=0.0, after_us=None):
+    """Figures of one transient, plus its clock over exactly the periods asked for.
+
+    The run ends at the last edge of those periods, so the dead time, residual
+    and current are read over the same periods. A rippled run ends at the
+    first edge after after_us instead, or at its stop time without it.
+    """
+    edges = None if ripple_vpp else measure.SKIP_EDGES + periods + 1
+    plot = sim.oscillator(name, chosen, vdd, temp, stop_us(period_us, periods), ripple_vpp,
+                          edges=edges, after_us=after_us)
     figures = measure.oscillator(plot, vdd)
     figures["clock"] = clock.clock(plot["time"], plot["v(clk)"], vdd / 2, skip=measure.SKIP_EDGES, count=periods)
     figures["freq_hz"] = figures["clock"].frequency

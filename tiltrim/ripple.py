@@ -15,7 +15,11 @@ def main():
     print(f"codes: {chosen}")
     clean = oscillator.run("clean", chosen, vdd, temp, PERIODS, period_us=33.0)["clock"]
     print(f"settle_pct = {clean.settle_pct:.4g}")
-    rippled = oscillator.run("rippled", chosen, vdd, temp, PERIODS, period_us=33.0, ripple_vpp=RIPPLE_VPP)["clock"]
+
+    # the rippled run ends at its last edge, found past the middle of the clean run's last period
+    last = 1e6 * (clean.edges[-2] + clean.edges[-1]) / 2
+    rippled = oscillator.run("rippled", chosen, vdd, temp, PERIODS, period_us=33.0, ripple_vpp=RIPPLE_VPP,
+                             after_us=last)["clock"]
     deviation = 100 * (rippled.periods / clean.period - 1)
     print(f"freq_clean_hz = {clean.frequency:.7g}")
     print(f"freq_ripple_hz = {rippled.frequency:.7g}")

@@ -18,13 +18,18 @@ ROOT = Path(__file__).resolve().parents[1]
 TSTEP = "20n"
 TMAX = "500n"
 ENABLE_US = 2.0
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
+OPTIONS = "method=gear reltol={reltol} abstol=1e-14 chgtol=1e-16 {solver}"
 
 # solver settings tried in turn when a transient stalls
 # A stall at a comparator trip comes back at the same trip on every rerun, and
 # a different solver or a tighter voltage tolerance takes the same circuit past
 # it. Each setting is exact to well below the figures we read.
 SOLVERS = ("klu trtol=1", "trtol=1", "klu vntol=1e-7")
+
+# reltol of each attempt
+# These transients read periods only, and reltol 1e-3 moves the frequency by
+# 4 to 12 ppm for 0.57 of the CPU time. A stall is rerun at 1e-4 first.
+ATTEMPTS = (("1e-3", SOLVERS[0]),) + tuple(("1e-4", solver) for solver in SOLVERS)
 STALL = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -81,8 +86,52 @@ def run(name, text):
     return log
 
 
-def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0):
-    """A transient of the whole oscillator; returns the raw plot."""
+def ending(vdd, stop_us, edges=None, after_us=None):
+    """Control lines of the transient, which ends at a rising edge of CLK or at its stop time.
+
+    With edges, the run halts at every crossing of VDD/2 and resumes until
+    that edge. With after_us, it halts once, at the first edge after that
+    time. Either way it holds exactly the points of a full run up to there.
+    """
+    level = f"{vdd / 2:.6g}"
+    tran = f"tran {TSTEP} {stop_us}u 0 {TMAX} uic"
+    if after_us is not None:
+        # time goes second, since a first condition on time becomes a breakpoint of the run
+        return [f"stop when v(clk) ge {level} when time gt {after_us * 1e-6:.9g}", tran]
+    if edges is None:
+        return [tran]
+
+    # A resume after the stop time would start the run again.
+    finished = f"if time[length(time) - 1] ge {stop_us * 1e-6 - 1e-9:.9g}"
+    return [
+        f"stop when v(clk) ge {level}",
+        tran,
+        "let rises = 1",
+        f"while rises lt {edges}",
+        finished, "break", "end",
+        "delete all",
+        f"stop when v(clk) lt {level}",
+        "resume",
+        finished, "break", "end",
+        "delete all",
+        f"stop when v(clk) ge {level}",
+        "resume",
+        "let rises = rises + 1",
+        "end",
+    ]
+
+
+def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, edges=None, after_us=None):
+    """A transient of the whole oscillator; returns the raw plot.
+
+    With edges, the run ends at that rising edge of CLK. With after_us, it
+    ends at the first rising edge after that time. Note that ngspice widens
+    its breakpoint tolerance from 1e-10 to 5e-5 of TMAX on a resume (and
+    ignores .option minbreak), so after a resume the corners of the supply
+    ripple can be missed by up to 25 ps. A rippled run must use after_us.
+    """
+    if ripple_vpp and edges is not None:
+        raise SimulationError(f"{name}: a rippled run can't end by edges; give after_us")
     body = "\n".join([
         header(temp),
         f".include {setting('NETLIST')}",
@@ -93,20 +142,22 @@ def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0):
         f" ten={ENABLE_US:g}u",
     ])
     signals = "v(clk) v(xdut.ramp) v(vref) i(vdd)"
-    for attempt, solver in enumerate(SOLVERS):
+    transient = ending(vdd, stop_us, edges, after_us)
+    for attempt, (reltol, solver) in enumerate(ATTEMPTS):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         control = "\n".join([
-            f"option {OPTIONS} {solver}",
+            "option " + OPTIONS.format(reltol=reltol, solver=solver),
             f"save {signals}",
-            f"tran {TSTEP} {stop_us}u 0 {TMAX} uic",
+            *transient,
             f"write {label}.raw {signals}",
         ])
         try:
             run(label, deck(f"tiltrim {name}", body, control))
         except SimulationError as error:
-            if not STALL.search(str(error)) or attempt == len(SOLVERS) - 1:
+            if not STALL.search(str(error)) or attempt == len(ATTEMPTS) - 1:
                 raise
-            print(f"{label}: stalled with option {solver}, rerun with {SOLVERS[attempt + 1]}", file=sys.stderr)
+            following = "option {1} at reltol {0}".format(*ATTEMPTS[attempt + 1])
+            print(f"{label}: stalled at reltol {reltol} with option {solver}, rerun with {following}", file=sys.stderr)
             continue
         return raw.read(folder() / f"{label}.raw")
 
