@@ -51,7 +51,15 @@ def test_stall_with_every_solver_fails(bench, monkeypatch):
     decks = script(monkeypatch, ["Timestep too small"] * 4)
     with pytest.raises(sim.SimulationError, match="Timestep too small"):
         sim.oscillator("probe", sim.Codes(), 1.2, 27.0, 100)
-    assert len(decks) == len(sim.ATTEMPTS) == 4
+    assert len(decks) == len(sim.attempts(sim.PERIOD_RELTOL)) == 4
+
+
+def test_fine_runs_start_at_the_first_fallback(bench, monkeypatch):
+    decks = script(monkeypatch, ["Timestep too small", None])
+    sim.oscillator("probe", sim.Codes(), 1.2, 27.0, 100, reltol=sim.RELTOL)
+    assert "option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 klu trtol=1\n" in decks[0][1]
+    assert "option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1\n" in decks[1][1]
+    assert len(sim.attempts(sim.RELTOL)) == len(sim.SOLVERS)
 
 
 def test_run_ends_at_the_last_edge(bench, monkeypatch):
@@ -100,4 +108,4 @@ def test_readings_end_at_their_last_edge(monkeypatch):
     for ripple_vpp, after_us in ((0.0, None), (0.05, 330.25)):
         with pytest.raises(Measured):
             oscillator.run("probe", sim.Codes(), 1.2, 27.0, 4, ripple_vpp=ripple_vpp, after_us=after_us)
-    assert calls == [{"edges": 7, "after_us": None}, {"edges": None, "after_us": 330.25}]
+    assert calls == [{"edges": 7, "after_us": None, "reltol": "1e-3"}, {"edges": None, "after_us": 330.25, "reltol": "1e-3"}]

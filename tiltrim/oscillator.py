@@ -11,7 +11,8 @@ def stop_us(period_us, periods):
     return sim.ENABLE_US + SETTLE_US + (measure.SKIP_EDGES + periods + 0.5) * period_us
 
 
-def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_vpp=0.0, after_us=None):
+def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_vpp=0.0, after_us=None,
+        reltol=sim.PERIOD_RELTOL):
     """Figures of one transient, plus its clock over exactly the periods asked for.
 
     The run ends at the last edge of those periods, so the dead time, residual
@@ -20,7 +21,7 @@ def run(name, chosen, vdd, temp, periods=8, period_us=LONGEST_PERIOD_US, ripple_
     """
     edges = None if ripple_vpp else measure.SKIP_EDGES + periods + 1
     plot = sim.oscillator(name, chosen, vdd, temp, stop_us(period_us, periods), ripple_vpp,
-                          edges=edges, after_us=after_us)
+                          edges=edges, after_us=after_us, reltol=reltol)
     figures = measure.oscillator(plot, vdd)
     figures["clock"] = clock.clock(plot["time"], plot["v(clk)"], vdd / 2, skip=measure.SKIP_EDGES, count=periods)
     figures["freq_hz"] = figures["clock"].frequency

@@ -26,10 +26,12 @@ OPTIONS = "method=gear reltol={reltol} abstol=1e-14 chgtol=1e-16 {solver}"
 # it. Each setting is exact to well below the figures we read.
 SOLVERS = ("klu trtol=1", "trtol=1", "klu vntol=1e-7")
 
-# reltol of each attempt
-# These transients read periods only, and reltol 1e-3 moves the frequency by
-# 4 to 12 ppm for 0.57 of the CPU time. A stall is rerun at 1e-4 first.
-ATTEMPTS = (("1e-3", SOLVERS[0]),) + tuple(("1e-4", solver) for solver in SOLVERS)
+# reltol of the transients
+# A period reading runs at 1e-3, which moved frequencies by up to 40 ppm and
+# about halves the CPU time. A stall falls back to 1e-4. A figure that compares
+# runs at the 10 ppm level, such as the ripple shift, needs 1e-4.
+RELTOL = "1e-4"
+PERIOD_RELTOL = "1e-3"
 STALL = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -121,7 +123,14 @@ def ending(vdd, stop_us, edges=None, after_us=None):
     ]
 
 
-def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, edges=None, after_us=None):
+def attempts(reltol):
+    """reltol and solver of each run in turn, until one does not stall."""
+    fallback = [(RELTOL, solver) for solver in SOLVERS]
+    return fallback if reltol == RELTOL else [(reltol, SOLVERS[0])] + fallback
+
+
+def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, edges=None, after_us=None,
+               reltol=PERIOD_RELTOL):
     """A transient of the whole oscillator; returns the raw plot.
 
     With edges, the run ends at that rising edge of CLK. With after_us, it
@@ -143,10 +152,11 @@ def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, edges=None, afte
     ])
     signals = "v(clk) v(xdut.ramp) v(vref) i(vdd)"
     transient = ending(vdd, stop_us, edges, after_us)
-    for attempt, (reltol, solver) in enumerate(ATTEMPTS):
+    tried = attempts(reltol)
+    for attempt, (tolerance, solver) in enumerate(tried):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         control = "\n".join([
-            "option " + OPTIONS.format(reltol=reltol, solver=solver),
+            "option " + OPTIONS.format(reltol=tolerance, solver=solver),
             f"save {signals}",
             *transient,
             f"write {label}.raw {signals}",
@@ -154,10 +164,10 @@ def oscillator(name, codes, vdd, temp, stop_us, ripple_vpp=0.0, edges=None, afte
         try:
             run(label, deck(f"tiltrim {name}", body, control))
         except SimulationError as error:
-            if not STALL.search(str(error)) or attempt == len(ATTEMPTS) - 1:
+            if not STALL.search(str(error)) or attempt == len(tried) - 1:
                 raise
-            following = "option {1} at reltol {0}".format(*ATTEMPTS[attempt + 1])
-            print(f"{label}: stalled at reltol {reltol} with option {solver}, rerun with {following}", file=sys.stderr)
+            following = "option {1} at reltol {0}".format(*tried[attempt + 1])
+            print(f"{label}: stalled at reltol {tolerance} with option {solver}, rerun with {following}", file=sys.stderr)
             continue
         return raw.read(folder() / f"{label}.raw")
 
