@@ -32,6 +32,7 @@ SOLVERS = ("klu trtol=1", "trtol=1", "klu vntol=1e-7")
 # runs at the 10 ppm level, such as the ripple shift, needs 1e-4.
 RELTOL = "1e-4"
 PERIOD_RELTOL = "1e-3"
+
 STALL = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -103,7 +104,8 @@ def ending(vdd, stop_us, edges=None, after_us=None):
     if edges is None:
         return [tran]
 
-    # A resume after the stop time would start the run again.
+    # A resume after the stop time would start the run again. The check allows
+    # 1 ns because ngspice may end a resumed run up to 25 ps short of its stop.
     finished = f"if time[length(time) - 1] ge {stop_us * 1e-6 - 1e-9:.9g}"
     return [
         f"stop when v(clk) ge {level}",
