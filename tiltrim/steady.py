@@ -14,7 +14,9 @@ def main():
     tcr, tc, range_code, fc = (int(value) for value in os.environ["TILTRIM_CODES"].split(","))
     chosen = sim.Codes(tc=tc, tcr=tcr, range=range_code, fc=fc)
     temp = float(os.environ["SIGNOFF_TEMP"])
-    plot = sim.oscillator("steady", chosen, VDD, temp, STOP_US)
+
+    # The drift is read at the ppm level within the run, so reltol stays 1e-4.
+    plot = sim.oscillator("steady", chosen, VDD, temp, STOP_US, reltol=sim.RELTOL)
     whole = clock.clock(plot["time"], plot["v(clk)"], VDD / 2, skip=measure.SKIP_EDGES)
     periods = whole.periods
 
