@@ -20,8 +20,11 @@ With ngspice's default absolute tolerances the period of the same deck moved
 by about 0.1 % between solver settings, which is a third of the trimmed
 frequency limit. The 187 nA ramp current and its 19 pF capacitor need charge
 and current tolerances far below the defaults. Every oscillator run now uses
-gear integration with `reltol=1e-4 abstol=1e-14 chgtol=1e-16` (benches `osc`,
-`startup` and the command benches through `tiltrim/sim.py`). The capacitor
+gear integration with `abstol=1e-14 chgtol=1e-16` and `reltol=1e-4` (benches
+`osc`, `startup`, `ripple` and the command benches through `tiltrim/sim.py`),
+except the period readings of the command benches, which take `reltol=1e-3`
+with a fallback to 1e-4 on a stall (see 'Simulation time of the oscillator
+transients'). The capacitor
 array bench uses the same options, because its leakage run stalled at the fast
 corner on a floating bottom plate without them.
 
@@ -179,6 +182,27 @@ count, and an oscillator transient of 330 us at typical went from 48 s to
 string by one resistor took a 100 us run from 44 s to 29 s, and replacing the
 array by a capacitor and one switch took it to 23 s, so the time is device
 evaluation. The trim now reads 4 periods per transient in place of 6.
+
+## Simulation time of the oscillator transients
+
+CI took 3460 s on 8 cores on commit 7399fd5, mostly in oscillator
+transients. The period readings of the `trim` and `supply` benches now run
+at `reltol=1e-3` and end at the last edge that they measure, which took the
+`supply` bench to 0.41 of its CPU at tt and 0.37 at fast and moved its
+frequencies by 8 to 39 ppm (schematic, commits 48cee57 and af2a1d4). Three
+settings were tried and dropped:
+
+- The `startup` deck at 1e-3 stalled 45 us into the run at slow, and a plain
+  deck can't fall back, so it keeps 1e-4.
+- The `ripple` bench's clean and rippled runs at 1e-3 moved the ripple
+  frequency by 65 ppm and its shift from +0.0041 % to -0.0033 %, as large as
+  the figure itself, so they keep 1e-4.
+- A rippled run that stops at each edge and resumes loses ripple corners,
+  because ngspice widens its breakpoint tolerance after a resume, so the
+  rippled run stops only once.
+
+At slow every schematic reading stalled at 1e-3 30 to 93 us in and was
+solved again at 1e-4, which costs 10 to 18 s a reading.
 
 ## Via pads under the minimum metal area
 
