@@ -273,3 +273,86 @@ its extraction.
      - The loop benches run KLU, 44 s at typical with the extracted core
        and the same phase margin to 0.01 degree.
      - ``v2i`` bench time in the CI log.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again after it was signed off: its waveforms from a
+clean CI run, its layout from the GDS that ``make layout`` writes, and the
+trim procedure on 20 model dies with independent rsil and rhigh sheets. The
+rows below keep the numbers of that reading, so they repeat numbers of the
+table above. Its cases 20 to 24 (the OTA's antenna ratio, matching details
+of the drawn blocks, the stability of every loop, the top cell and the
+follower's offset) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The string's curvature is the floor of the drift: 0.506, 0.543 and
+       0.488 % at tt, slow and fast and up to 0.562 % over the samples (CI
+       run on commit 7399fd5). A continuous TC code would still leave 0.513
+       to 0.522 % on every model die.
+     - stretch row unmet
+     - A fixed section of 68 rsil units beside 8 rhigh segments, about 19 %
+       of R, at the NR end of the string. Its TC2 of about -6 ppm/K^2
+       cancels the series string's +1.35. The ``rnet`` bench reads
+       -0.016 ppm/K^2 for R at the centre code, and the model's block runs
+       give the frequency +0.018, +0.008 and +0.099 ppm/K^2 at tt, slow and
+       fast (schematic, commit 48cee57).
+     - ``rnet`` bench (``tc2_centre_ppm``), ``trim`` bench
+       (``freq_tc2_ppm``); rows ``drift_stretch``, ``drift_target`` and
+       ``drift_target_mismatch``; ``make trim-split``.
+   * - 19
+     - rsil and rhigh share no centroid in the drawn network. Over the 64
+       codes the offset ran from -12.7 to -33.6 um in y and from -46.6 to
+       +22.0 um in x, while case 23 above claimed a shared one.
+     - minor, a false claim
+     - Every group is split into mirrored halves about the middle of the
+       array (case 23 above). The offset is now -0.02 um in x and 0.00 um
+       in y at TCR 00, TC 0, and at most 0.03 um over the 64 codes.
+     - ``make layout`` prints both figures.
+   * - 25
+     - The drift budget's items add to 0.36 %, not 0.25 %. Quantisation
+       (15 ppm/K) and the TC1 estimate (9 ppm/K) are both slope errors and
+       add to 0.16 % at -40 C.
+     - erodes the own row's margin
+     - The own row holds 0.3 % at every corner and sample. The root sum of
+       squares of the items is 0.15 %.
+     - Rows ``drift_target`` and ``drift_target_mismatch``.
+   * - 26
+     - The two measured speed-ups of the oscillator transients give about
+       218 minutes of CPU, short of 30 minutes on 8 cores.
+     - minor
+     - Readings at reltol 1e-3 that end at their last edge, the trim's
+       readings of one step side by side, and the drawn blocks'
+       configurations beside the oscillator's in CI.
+     - The CPU table and wall time that ``.ci/run`` prints;
+       ``signoff/pending`` while the aim is missed.
+   * - 27
+     - reltol 1e-3 is not safe for a figure read as a voltage. The RAMP
+       settling row holds 15 uV, and reltol 1e-3 allows 300 uV at the
+       ramp's top.
+     - erodes a row
+     - reltol 1e-3 only in the period readings of the command benches. The
+       ``osc``, ``startup``, ``rampleak`` and ``ripple`` runs and every
+       block run keep 1e-4.
+     - Row ``ramp_settling``; ``tests/test_sim.py``.
+   * - 28
+     - The model's block runs accept a false operating point. At ff with
+       wcs passives the mirror run at -40 C read NR at 0.117 V and a ramp
+       current falling from 152.9 to 59.8 nA across RAMP, and the trim
+       drifted +3.2 % at -40 C.
+     - blocks drift at that crossing
+     - Every loop run and loop bench checks NR, PG and the booster outputs
+       and refuses a singular matrix, the fit refuses a ramp current that
+       moves more than 0.25 % or a mirror error over 4 %, and the
+       procedure writes no codes for a pick predicted beyond 1 %.
+     - ``tests/test_fit.py``; ``tests/test_trim.py``; ``make
+       trim-crossing``.
