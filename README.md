@@ -227,11 +227,24 @@ OTA's gain in the loop at 1.08 V at every corner (87.9 dB at the fast corner
 when run by hand).
 
 The sheets of a die can move apart. `make trim-split` trims two such dies
-(rsil 14 % high with rhigh 25 % low, and the reverse) on commit b591c1e,
-before the two mends above, with the sheet resistances overridden in the
-deck. The first, whose untrimmed TC is -575 ppm/K, trims to TCR 10, TC +2, RANGE 01, FC 34 with
--0.044 % at 27 C and 0.513 % of drift. The second, at +412 ppm/K, trims to
-TCR 01, TC -4, RANGE 00, FC 82 with +0.024 % and 0.484 %.
+(rsil 14 % high with rhigh 25 % low, and the reverse) with the sheet
+resistances overridden in the deck. On commit eb554ee (extracted), the
+first, whose untrimmed TC is -307 ppm/K, trims to TCR 10, TC -4, RANGE 01,
+FC 32 with -0.123 % at 27 C and 0.045 % of drift. The second, at
++316 ppm/K, trims to TCR 01, TC +2, RANGE 00, FC 80 with -0.007 % and
+0.143 % of drift. The TC2 of their trimmed frequency is +0.101 and
++0.052 ppm/K^2. Before the curvature section (commit b591c1e) the two dies
+drifted 0.513 and 0.484 %.
+
+`make trim-crossing` trims a die at ff with wcs passives, a crossing of the
+specification's ranges (corner `ff_wcs` of `benches/crossings.toml`). On an
+earlier commit the model's mirror run at -40 C landed there in a false
+operating point, the procedure picked TCR 01, TC -8 while predicting 38.7 %
+of drift, and the die drifted +3.2 % at -40 C with a model error of 40 %
+(`doc/failures.md`). With the operating-point checks the same crossing
+trims, on commit 74eba89 (extracted), to TCR 00, TC -3, RANGE 00, FC 8 with
++0.156 % at 27 C, 0.239 % of drift (predicted 0.150 %), a model error of
+0.157 % and a TC2 of the trimmed frequency of +0.49 ppm/K^2.
 
 ### Headroom and waveforms
 
@@ -274,7 +287,7 @@ run on commit 7399fd5 (extracted), drawn by `tiltrim/plot.py`.
 |---|---|
 | `tiltrim_ota` | PMOS-input folded-cascode OTA with gain-boosted NMOS cascodes, 200 nA tail, drives the pass gate PG; the input pair sits in its own well tied to its source |
 | `tiltrim_mirror` | cascode PMOS mirror on PG: 8 pass units into the string, 1 ramp unit, 2 units for the comparator bias and 1 for the one-shot, the OTA and follower bias, cascode bias, enable holds and start-up |
-| `tiltrim_rnet` | 200 kohm string of rsil and rhigh with two coarse pairs of 14 units (TCR) and four binary fine pairs (TC); every pair switches through 18 um NMOS switches with minimum PMOS halves, and six switches conduct at every code |
+| `tiltrim_rnet` | 200 kohm string: a curvature section of 68 rsil units beside 8 rhigh segments at the NR end, a fixed series part, two coarse pairs of 14 units (TCR) and four binary fine pairs (TC); every pair switches through 18 um NMOS switches with minimum PMOS halves, and six switches conduct at every code |
 | `tiltrim_caparray` | 13.7 pF base, two 5.8 pF range capacitors, 7-bit binary array of 50 fF units with series switch pairs, reset pair whose middle node G follows RAMP through a follower |
 | `tiltrim_comparator` | ramp comparator with a current-starved output stage, one-shot that charges a 55 fF cmim from a mirror unit to VREF, arming and pulse latches, CLK and RST drivers |
 
@@ -294,7 +307,7 @@ committed.
 | `tiltrim_ota` | NMOS row and PMOS row across one Metal3 channel; input pair, folding sinks and PMOS loads each drawn A B B A; the input pair in its own ITAIL well |
 | `tiltrim_comparator` | NMOS and PMOS rows in sections aligned across the channel, input pair A B B A, both cmims on their rails |
 | `tiltrim_caparray` | switch strip (NMOS row, Metal3 channel, PMOS row) over the fine array, one bit a column symmetric about the middle inside a ring of dummy tiles, bits 0 to 2 in the dummy row by the strip; base and range plates to the right; the three PMOS with their own bodies each in a well of its own |
-| `tiltrim_rnet` | one row of rsil columns with the five fixed rhigh pairs between the fixed rsil groups and each switched pair's rhigh beside its rsil, dummy rsil columns at both ends; switch row and inverters above, string nodes on a Metal3 channel below the switches and the code lines above them |
+| `tiltrim_rnet` | one row of rsil columns and full-height rhigh columns in which every group (both section legs, the fixed rhigh and rsil, each pair's rsil and rhigh) is split into two halves mirrored about the middle, so that the two materials share a centroid at every code; dummy rsil columns at both ends; switch row and inverters above, centred on the middle, string nodes on Metal3 channels above and below the array |
 
 ## Ports
 
@@ -371,6 +384,18 @@ it follows six steps, seeing the die only through frequency readings:
    the last 27 C reading, at the RANGE that the model picks;
 5. read the SAR's FC and the next one on transistors and keep the nearer;
 6. write the codes and check them at -40, 0, 27, 55 and 85 C.
+
+Readings of one step do not depend on each other, so they run side by side,
+and a die costs four rounds of transients. When the model predicts more
+than the specification's 1 % of drift for its own pick, the procedure stops
+with an error before step 4 and writes no codes, because such a pick means
+that a block run or a reading is wrong. The bench also prints the TC1 and
+TC2 of the trimmed frequency (`freq_tc1_ppm`, `freq_tc2_ppm`), fitted as a
+quadratic about 27 C to the five check temperatures. Every block run of the
+V2I loop checks its operating point (NR within 10 mV of VREF, PG and the
+booster outputs inside their ranges, no singular matrix), and the fit
+refuses a ramp current that moves more than 0.25 % across RAMP or a mirror
+error over 4 %.
 
 `trim.model_err_pct` compares the model with block-run parameters only, never
 the anchored copy, against the transistors at the trimmed codes and the five
