@@ -305,7 +305,9 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
        cancels the series string's +1.35. The ``rnet`` bench reads
        -0.016 ppm/K^2 for R at the centre code, and the model's block runs
        give the frequency +0.018, +0.008 and +0.099 ppm/K^2 at tt, slow and
-       fast (schematic, commit 48cee57).
+       fast (schematic, commit 48cee57). Drift after trim is now 0.100,
+       0.063 and 0.259 % at tt, slow and fast and at most 0.124 % over the
+       samples (CI run on commit 87a54c4, extracted).
      - ``rnet`` bench (``tc2_centre_ppm``), ``trim`` bench
        (``freq_tc2_ppm``); rows ``drift_stretch``, ``drift_target`` and
        ``drift_target_mismatch``; ``make trim-split``.
@@ -324,7 +326,9 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
        add to 0.16 % at -40 C.
      - erodes the own row's margin
      - The own row holds 0.3 % at every corner and sample. The root sum of
-       squares of the items is 0.15 %.
+       squares of the items is 0.15 %. The fast corner reads 0.259 %, the
+       least margin, because the model's error moves by 0.31 % between -40
+       and 85 C there (CI run on commit 87a54c4).
      - Rows ``drift_target`` and ``drift_target_mismatch``.
    * - 26
      - The two measured speed-ups of the oscillator transients give about
@@ -332,7 +336,9 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
      - minor
      - Readings at reltol 1e-3 that end at their last edge, the trim's
        readings of one step side by side, and the drawn blocks'
-       configurations beside the oscillator's in CI.
+       configurations beside the oscillator's in CI. CI took 2897 s and 323
+       minutes of CPU on commit 87a54c4, against 3460 s and 386 minutes,
+       and still misses 30 minutes.
      - The CPU table and wall time that ``.ci/run`` prints;
        ``signoff/pending`` while the aim is missed.
    * - 27
@@ -355,4 +361,5 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
        moves more than 0.25 % or a mirror error over 4 %, and the
        procedure writes no codes for a pick predicted beyond 1 %.
      - ``tests/test_fit.py``; ``tests/test_trim.py``; ``make
-       trim-crossing``.
+       trim-crossing`` (TCR 00, TC -3 and 0.239 % of drift on commit
+       74eba89, extracted).

@@ -4,7 +4,8 @@ tiltrim is a trimmed 32.768 kHz RC sleep clock for the always-on domain of a
 low-power radio SoC, built as a hard macro on IHP SG13G2 with sg13_lv devices
 only (1.08 to 1.32 V, -40 to 85 C). A V2I loop forces the 0.3 V reference VREF
 across a string of rsil and rhigh whose TC is trimmed by a coarse 2-bit and a
-fine 4-bit code. A cascode PMOS mirror copies one eighth of that current into
+fine 4-bit code, and whose curvature is cancelled by a parallel rsil and
+rhigh section at its NR end. A cascode PMOS mirror copies one eighth of that current into
 a trimmed cmim array, and a comparator resets the ramp when it reaches VREF
 again, so the period is
 
@@ -44,7 +45,7 @@ row and code channel on top.
 ## Results
 
 Every figure below comes from the `signoff run signoff/tiltrim.toml` that
-`.ci/run` made on commit 7399fd5 in a clean clone with an empty HOME, and is
+`.ci/run` made on commit 87a54c4 in a clean clone with an empty HOME, and is
 the worst value of its row at each corner (over the five mismatch samples for
 the `_mismatch` rows and the two stretch rows without a limit).
 `python3 doc/results.py build/signoff/tiltrim/spec/values.csv` prints the
@@ -54,40 +55,42 @@ a bench of one block, with all five blocks from their extracted layout;
 against the extracted oscillator; "RTL" the SAR in Icarus; "routed layout"
 the SAR after the stock OpenROAD flow. "no figure" at slow or fast means that
 the row holds at typical only, runs its samples at typical or runs at no
-corner. Every row was met except the stretch goal `drift_stretch`, and every
+corner. Every row was met, the two stretch rows with limits too, and every
 planted fault was caught.
 
 | Row | Bench | View | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|---|---|
 | freq_typical | osc | extracted | at least 31784.96, at most 33751.04 | 32587 | no figure | no figure | Hz |
-| trimmed_freq | trim | extracted | at least -0.3, at most 0.3 | -0.0596 | 0.1557 | 0.07169 | % |
-| trimmed_freq_mismatch | trim | extracted | at least -0.3, at most 0.3 | 0.1021 | no figure | no figure | % |
-| drift | trim | extracted | at most 1.0 | 0.5056 | 0.5432 | 0.4884 | % |
-| drift_mismatch | trim | extracted | at most 1.0 | 0.5621 | no figure | no figure | % |
-| drift_stretch | trim | extracted | at most 0.5 (stretch) | 0.5056 | 0.5432 | 0.4884 | % |
-| supply_sensitivity | supply | extracted | at most 1.0 | 0.1116 | 0.2314 | 0.3162 | %/V |
-| ripple_shift | ripple | extracted | at least -0.3, at most 0.3 | -0.01293 | 0.001098 | -0.01848 | % |
-| ripple_period | ripple | extracted | at most 0.5 (stretch) | 0.05012 | 0.05845 | 0.05931 | % |
+| trimmed_freq | trim | extracted | at least -0.3, at most 0.3 | -0.05862 | 0.1011 | 0.04554 | % |
+| trimmed_freq_mismatch | trim | extracted | at least -0.3, at most 0.3 | -0.09558 | no figure | no figure | % |
+| drift | trim | extracted | at most 1.0 | 0.09956 | 0.06303 | 0.2592 | % |
+| drift_mismatch | trim | extracted | at most 1.0 | 0.1239 | no figure | no figure | % |
+| drift_stretch | trim | extracted | at most 0.5 (stretch) | 0.09956 | 0.06303 | 0.2592 | % |
+| supply_sensitivity | supply | extracted | at most 1.0 | 0.1113 | 0.234 | 0.3163 | %/V |
+| ripple_shift | ripple | extracted | at least -0.3, at most 0.3 | -0.01033 | -0.0002753 | -0.02261 | % |
+| ripple_period | ripple | extracted | at most 0.5 (stretch) | 0.04731 | 0.05673 | 0.08982 | % |
 | supply_current | osc | extracted | at most 4.5 | 3.859 | no figure | no figure | uA |
-| dead_time | osc | extracted | at most 2.0 | 1.094 | 1.7427 | 0.88144 | % |
+| dead_time | osc | extracted | at most 2.0 | 1.0915 | 1.7261 | 0.87824 | % |
 | trim_step | caparray | extracted | at most 0.4 | 0.37756 | 0.37716 | 0.37839 | % |
-| v2i_phase_margin | v2i | extracted | at least 50 | 73.221 | 68.016 | 76.389 | deg |
-| startup | startup | extracted | at most 100 | 22.362 | 28.231 | 17.855 | us |
+| v2i_phase_margin | v2i | extracted | at least 50 | 71.656 | 65.329 | 75.344 | deg |
+| startup | startup | extracted | at most 100 | 22.352 | 28.18 | 17.828 | us |
 | comparator_offset | comparator | extracted | none (stretch) | 5.7479 | no figure | no figure | mV |
-| mirror_error | mirror | extracted | none (stretch) | 0.26864 | no figure | no figure | % |
-| model_agreement | trim | model against extracted | at most 0.3 | 0.06785 | 0.1817 | 0.2117 | % |
+| mirror_error | mirror | extracted | none (stretch) | 0.26853 | no figure | no figure | % |
+| model_agreement | trim | model against extracted | at most 0.3 | 0.08021 | 0.1805 | 0.2157 | % |
 | logic_bench | logic | RTL | at most 0 | 0 | no figure | no figure |  |
 | logic_reset | logic | RTL | at most 0 | 0 | no figure | no figure |  |
 | flow_routing | flow | routed layout | at most 0 | 0 | no figure | no figure |  |
 | flow_setup | flow | routed layout | at least 0 | 760.63 | no figure | no figure | ns |
 | flow_hold | flow | routed layout | at least 0 | 0.111 | no figure | no figure | ns |
-| settling | osc | extracted | at least -0.005, at most 0.005 | 9.0938e-06 | 2.3187e-05 | -8.5913e-06 | % |
-| settling_trim | trim | extracted | at least -0.005, at most 0.005 | 1.037e-05 | -2.049e-05 | -1.477e-05 | % |
-| settling_supply | supply | extracted | at least -0.005, at most 0.005 | 8.213e-06 | 2.389e-05 | 2.218e-06 | % |
+| settling | osc | extracted | at least -0.005, at most 0.005 | -3.0417e-06 | 6.4551e-06 | 4.0728e-07 | % |
+| settling_trim | trim | extracted | at least -0.005, at most 0.005 | -5.196e-05 | -7.843e-05 | -3.648e-05 | % |
+| settling_supply | supply | extracted | at least -0.005, at most 0.005 | 2.194e-05 | -3.644e-05 | -5.54e-06 | % |
+| drift_target | trim | extracted | at most 0.3 | 0.09956 | 0.06303 | 0.2592 | % |
+| drift_target_mismatch | trim | extracted | at most 0.3 | 0.1239 | no figure | no figure | % |
 | ramp_leakage | rampleak | extracted | at most 118 | 2.1656 | 4.4634 | 84.106 | pA |
 | ramp_settling | rampleak | extracted | at most 0.005 | 0.0023011 | 0.0021983 | 0.00024081 | % |
-| disabled_current | disabled | extracted | at most 10 | 9.3764 | no figure | no figure | nA |
-| ota_gain_low_supply | ota | extracted | at least 66 | 95.498 | 95.548 | 87.919 | dB |
+| disabled_current | disabled | extracted | at most 10 | 9.3734 | no figure | no figure | nA |
+| ota_gain_low_supply | ota | extracted | at least 66 | 95.5 | 95.522 | 87.88 | dB |
 
 The trim of the same run chose these codes (`doc/results.py --codes`). The
 untrimmed frequency and TC are read at the nominal codes at 1.2 V, the error
@@ -97,37 +100,44 @@ transients. The settling column is the worst of the die's readings.
 
 | Die | Untrimmed (Hz) | Untrimmed TC (ppm/K) | TCR | TC | RANGE | FC | Readings | Error (%) | Drift (%) | Model error (%) | Settling (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | 44932.24 | -232.1 | 00 | +5 | 11 | 13 | 10 | 0.07169 | 0.4884 | 0.2117 | -1.477e-05 |
-| slow | 24783.65 | 76.26 | 00 | -6 | 00 | 9 | 10 | 0.1557 | 0.5432 | 0.1817 | -2.049e-05 |
-| tt | 32586.74 | -48.04 | 00 | -1 | 00 | 100 | 10 | -0.0596 | 0.5056 | 0.06785 | 1.037e-05 |
-| tt sample 1 | 32674.77 | -37.51 | 00 | -2 | 00 | 101 | 10 | 0.1021 | 0.5621 | 2.126 | 8.533e-06 |
-| tt sample 2 | 32402.38 | -34.07 | 00 | -2 | 00 | 98 | 10 | -0.01855 | 0.536 | 2.117 | -1.013e-05 |
-| tt sample 3 | 33129.01 | -33.51 | 00 | -2 | 00 | 106 | 10 | 0.06966 | 0.5276 | 2.143 | 1.638e-05 |
-| tt sample 4 | 31932.11 | -25.49 | 00 | -2 | 00 | 92 | 10 | 0.03924 | 0.4814 | 0.1252 | 1.149e-05 |
-| tt sample 5 | 32667.65 | -34.93 | 00 | -2 | 00 | 101 | 10 | 0.006751 | 0.5364 | 2.436 | -8.655e-06 |
+| fast | 44978.4 | -87.91 | 00 | +3 | 11 | 13 | 10 | 0.04554 | 0.2592 | 0.2157 | -3.648e-05 |
+| slow | 24791.24 | 110.5 | 00 | -4 | 00 | 9 | 10 | 0.1011 | 0.06303 | 0.1805 | -7.843e-05 |
+| tt | 32587.05 | 31.03 | 00 | -1 | 00 | 100 | 10 | -0.05862 | 0.09956 | 0.08021 | -5.196e-05 |
+| tt sample 1 | 32650.67 | 33.81 | 00 | -1 | 00 | 101 | 10 | -0.0514 | 0.05145 | 1.575 | -5.178e-05 |
+| tt sample 2 | 32079.84 | 50.37 | 00 | -1 | 00 | 94 | 10 | -0.009177 | 0.1239 | 0.9414 | 3.007e-05 |
+| tt sample 3 | 32598.7 | 34.65 | 00 | -1 | 00 | 100 | 10 | -0.09558 | 0.05582 | 0.6478 | 3.421e-05 |
+| tt sample 4 | 32102 | 43.9 | 00 | -1 | 00 | 94 | 10 | 0.03232 | 0.09505 | 0.521 | 0.0005068 |
+| tt sample 5 | 32749.98 | 28.44 | 00 | -1 | 00 | 102 | 10 | 0.01347 | 0.06333 | 2.426 | -3.481e-05 |
 
-The model error per check temperature (-40, 0, 27, 55, 85 C) is 0.067,
-0.068, 0.068, 0.052, -0.011 % at tt, 0.168, 0.171, 0.176, 0.182, 0.176 % at
-slow and 0.097, 0.065, 0.045, -0.015, -0.212 % at fast. At the mismatch
+The model error per check temperature (-40, 0, 27, 55, 85 C) is 0.065,
+0.080, 0.067, 0.040, -0.013 % at tt, 0.165, 0.181, 0.175, 0.171, 0.175 % at
+slow and 0.096, 0.081, 0.044, -0.032, -0.216 % at fast. At the mismatch
 samples each block run draws its own statistical values, so the fitted model
-describes another die and reads -2.4 to +0.13 %. The trim does not depend on
+describes another die and reads -2.4 to -0.48 %. The trim does not depend on
 that, because the SAR runs on the model anchored to the die's own 27 C
 reading and the final code is read on the die, and the model_agreement row is
 held at the three corners.
 
-The fast corner needs TC +5 of the centre window, two codes from its end.
-The drift curves bow down at both ends of the range, as the TC2 of the string
-does, and a linear TC code can't remove that, so the 0.5 % stretch row is met
-at the fast corner only (`doc/failures.md` records the three attempts). The
-worst settling figure of any frequency read in the run is 2.4e-5 % (the
-`supply` bench at slow), against 0.005 %.
+With the curvature section in the string, the drift after trim is 0.100 %
+at tt, 0.063 % at slow and 0.259 % at fast, and 0.051 to 0.124 % over the
+five samples, against 0.506, 0.543 and 0.488 % and up to 0.562 % on the
+string without it (CI run on commit 7399fd5). The TC2 of the trimmed
+frequency, fitted to the five check temperatures, is +0.138, +0.056 and
++0.321 ppm/K^2 at tt, slow and fast and +0.065 to +0.160 ppm/K^2 over the
+samples. The fast corner keeps the least margin against the 0.3 % of
+`drift_target`. Its model error moves from +0.096 % at -40 C to -0.216 % at
+85 C, so the model sees less curvature than the die has, and the TC1 that the
+procedure fits from the 27 and 85 C readings leaves +0.259 % at -40 C where
+the model predicted 0.032 %. The same pattern (0.097 to -0.212 %) stood at
+fast before the section. The worst settling figure of any frequency read in
+the run is 5.1e-4 % (sample 4 of the trim), against 0.005 %.
 
 `make steady` ran 1.5 ms (45 periods) at the fast corner's trimmed codes on
 commit 1517947 (extracted core, schematic array). Its last 4 periods read
 32611 Hz, the same as the trim bench's window of 4 periods after start-up to
 within 4e-6 %, and its period moves by -0.004 ppm a period at the end.
 
-RAMP runs from -0.28 mV after reset to 302.4 mV at the trip at typical
+RAMP runs from -0.27 mV after reset to 302.4 mV at the trip at typical
 (-0.21 to 302.9 mV at slow, -0.34 to 301.7 mV at fast) in the `osc` runs of
 the same CI, against VREF at 299.8 mV. At the fast corner the `rampleak`
 bench reads a mean RAMP leakage of 84.1 pA against 118 pA at the worst code.
@@ -149,7 +159,7 @@ netlist.
 | `tiltrim_comparator` | t_d + t_r | at most 610 ns | 342 | 412 | 288 | 370 | 87 | 1979 | 210 |
 | `tiltrim_mirror` | ratio error, 5 samples | within 0.5 % | 0.252 | 0.278 | 0.232 | 0.229 | 46 | 16620 | 735 |
 | `tiltrim_caparray` | trim step, 5 samples | at most 0.4 % | 0.379 | 0.380 | 0.381 | 0.380 | 163 | 53154 | 983 |
-| `tiltrim_rnet` | TC switch with 71 to 78 mV on its source | at most 60 ohm | 38.6 | 49.6 | 38.1 | 56.6 | 187 | 20739 | 1437 |
+| `tiltrim_rnet` | TC switch with 71 to 78 mV on its source | at most 60 ohm | 38.6 | 49.7 | 38.2 | 56.7 | 244 | 27050 | 2215 |
 
 The figures are extracted, from the same CI run, and the mirror's and the
 array's are the worst of their five samples. The array is drawn with 193
@@ -252,17 +262,17 @@ The `headroom` bench stops the first ramp 10 mV below VREF, where the
 cascodes have least room, and prints how far each key device sits above its
 saturation voltage. It reads device operating points, so it runs on the
 schematic. Run by hand with `signoff sim signoff/tiltrim.toml headroom
---schematic` on commit 1517947, it gives:
+--schematic` on commit 21b66e0, it gives:
 
 | Device | tt | slow | fast |
 |---|---|---|---|
 | mirror pass and ramp units | 66 mV | 46 mV | 92 mV |
-| ramp cascode | 525 mV | 490 mV | 559 mV |
-| OTA folding sink | 100 mV | 193 mV | 14 mV |
-| OTA output cascode | 333 mV | 130 mV | 538 mV |
-| OTA PMOS load | 44 mV | 24 mV | 62 mV |
-| OTA load cascode | 258 mV | 368 mV | 152 mV |
-| comparator tail | 364 mV | 231 mV | 502 mV |
+| ramp cascode | 524 mV | 490 mV | 557 mV |
+| OTA folding sink | 100 mV | 193 mV | 15 mV |
+| OTA output cascode | 333 mV | 129 mV | 536 mV |
+| OTA PMOS load | 44 mV | 25 mV | 62 mV |
+| OTA load cascode | 258 mV | 368 mV | 153 mV |
+| comparator tail | 363 mV | 231 mV | 502 mV |
 
 The pass and ramp units sit at the same VDS to within 0.1 mV at every
 corner, so the cascodes hold the 1:8 ratio. The OTA folding sink has least
@@ -273,13 +283,13 @@ above ground and that VGS is smallest when hot and fast.
 ![Drift after trim against temperature](doc/drift.png)
 
 Drift after trim at the five check temperatures, from the trim bench of the
-CI run on commit 7399fd5 (extracted), drawn by `doc/curves.py`. The dotted
+CI run on commit 87a54c4 (extracted), drawn by `doc/curves.py`. The dotted
 lines are the five mismatch samples at typical.
 
 ![RAMP, VREF and CLK at typical](doc/osc_tt.png)
 
 RAMP and CLK at typical and the nominal codes, from the `osc` run of the CI
-run on commit 7399fd5 (extracted), drawn by `tiltrim/plot.py`.
+run on commit 87a54c4 (extracted), drawn by `tiltrim/plot.py`.
 
 ## Blocks
 
@@ -425,38 +435,46 @@ measures its rules, then runs `signoff run` on every configuration in
 `signoff/`, prints `signoff/pending`, and prints the CPU time of every
 simulation by bench (through the ngspice shim in `.ci/cpu`).
 
-On 8 cores the whole of `.ci/run` on commit 7399fd5 took 3460 s of wall
-time and 386 minutes of CPU time in a clean clone with an empty HOME, of
-which 22770 s were ngspice runs. It ended with SIGNOFF PASS on all six
-configurations and exit 0. This misses the 30 minutes that CI aims at, and
-stands in `signoff/pending`.
+The drawn blocks' five configurations run beside the oscillator's, each
+with a log of its own that `.ci/run` prints when the oscillator's ends.
 
-| Bench | Runs | CPU (s) |
-|---|---|---|
-| trim (block runs of the model and readings, 8 dies) | 232 | 14573 |
-| ripple | 9 | 3220 |
-| supply | 12 | 1573 |
-| planted faults | 9 | 734 |
-| osc | 3 | 499 |
-| startup | 3 | 442 |
-| comparator | 5 | 414 |
-| rampleak | 3 | 316 |
-| mirror | 5 | 285 |
-| comparator (block) | 4 | 273 |
-| ota | 3 | 140 |
-| v2i | 3 | 100 |
-| caparray (block, with its fault) | 40 | 102 |
-| caparray | 3 | 33 |
-| rnet_switch (block) | 4 | 33 |
-| disabled | 1 | 21 |
-| mirror_ratio (block) | 20 | 9 |
-| ota_gain (block) | 4 | 2 |
+On 8 cores the whole of `.ci/run` on commit 87a54c4 took 2897 s of wall
+time and 323 minutes of CPU time in a clean clone with an empty HOME, of
+which 18872 s were ngspice runs. It ended with SIGNOFF PASS on all six
+configurations and exit 0. This still misses the 30 minutes that CI aims
+at, and stands in `signoff/pending`. The run before, on commit 7399fd5, took
+3460 s and 386 minutes.
 
-The trim bench sets the time. Eight dies run side by side, and each spends
-about 4.5 minutes of CPU on the block runs of its model and then reads ten
-oscillator transients of 4 periods plus start-up, at about 175 s of CPU each
-at typical. The SAR on the model replaced the bracketing search on
-transistors, which read about 13 transients a die, so the trim bench's
-readings fell by a quarter, but the block runs take back most of that.
-The logic bench (36 dies in Icarus, about a minute) and the flow (about two
-minutes on two cores) run beside the simulations.
+| Bench | Runs | CPU (s) | CPU on commit 7399fd5 (s) |
+|---|---|---|---|
+| trim (block runs of the model and readings, 8 dies) | 236 | 9364 | 14573 |
+| ripple | 10 | 3212 | 3220 |
+| mirror | 5 | 1433 | 285 |
+| supply | 14 | 1041 | 1573 |
+| planted faults | 9 | 836 | 734 |
+| osc | 3 | 606 | 499 |
+| startup | 3 | 542 | 442 |
+| comparator | 5 | 405 | 414 |
+| rampleak | 3 | 377 | 316 |
+| comparator (block) | 4 | 336 | 273 |
+| ota | 3 | 205 | 140 |
+| v2i | 3 | 197 | 100 |
+| caparray (block, with its fault) | 40 | 123 | 102 |
+| rnet_switch (block) | 4 | 87 | 33 |
+| disabled | 1 | 54 | 21 |
+| caparray | 3 | 41 | 33 |
+| mirror_ratio (block) | 20 | 12 | 9 |
+| ota_gain (block) | 4 | 2 | 2 |
+
+The period readings of the `trim` and `supply` benches now run at reltol
+1e-3 and end at the last edge that they measure, which took the trim bench
+from 14573 to 9364 s and the supply bench from 1573 to 1041 s. The ripple
+bench keeps 1e-4 for its 40 ppm shift and costs the same. The trim reads the
+transients of one step side by side, so a die takes four rounds of readings
+after its block runs, and the trim bench ended about 25 minutes into the
+run. Most of the other benches take 10 to 150 % more than before, because
+the redrawn network has 244 devices against 187 and 2215 fF of wiring
+against 1437 fF. The `mirror` bench rose most: on three of its five samples
+the first operating point needed source stepping on the extracted network
+(4.7, 7.6 and 10.3 minutes against 0.7 for the other two). The logic bench (36 dies in Icarus, about a minute)
+and the flow (about two minutes on two cores) run beside the simulations.

@@ -15,6 +15,14 @@ order. The TC of the string is trimmed by TCR[1:0] and TC[3:0], and the
 frequency by RANGE[1:0] and FC[6:0]. A small SystemVerilog SAR,
 `tiltrim_trim`, searches FC against a tester clock.
 
+A linear TC code can't remove curvature, so the string carries a fixed
+section of an rsil leg beside an rhigh leg at its NR end, about 19 % of R.
+The squares of the two legs' TC1 add in their parallel conductance, which
+gives the section a TC2 of about -6 ppm/K^2 and cancels the +1.35 ppm/K^2 of
+the series string. The trimmed frequency is then left with a TC2 of +0.06 to +0.32 ppm/K^2
+over the corners and samples, and the drift after trim falls from about
+0.5 % to 0.26 % at worst (CI run on commit 87a54c4, extracted).
+
 ```
   VREF --+--||-- VSS (2 pF)
          |
@@ -72,7 +80,7 @@ are TCR 00, TC 0, RANGE 00 and FC 102.
 
 ## Electrical characteristics
 
-Every figure below is from the CI run on commit 7399fd5 (`.ci/run` in a clean
+Every figure below is from the CI run on commit 87a54c4 (`.ci/run` in a clean
 clone), with all five blocks simulated from their extracted layout, unless a
 row says otherwise. Min and max are taken over the three corners (tt at 1.2 V
 and 27 C, slow at ss, 1.08 V, -40 C with wcs passives, fast at ff, 1.32 V,
@@ -82,20 +90,20 @@ samples at typical. Typ is the typical corner. The trim rows are read at
 
 | Parameter | Conditions | Min | Typ | Max | Unit | View |
 |---|---|---|---|---|---|---|
-| Frequency error after trim, against 32.768 kHz | 1.2 V, 27 C; corners and samples | -0.060 | -0.060 | +0.156 | % | extracted |
-| Drift after trim, -40 to 85 C against 27 C | 1.2 V; corners and samples | 0.481 | 0.506 | 0.562 | % | extracted |
-| Untrimmed frequency, nominal codes | 1.2 V, 27 C; slow, tt, fast | 24784 | 32587 | 44932 | Hz | extracted |
+| Frequency error after trim, against 32.768 kHz | 1.2 V, 27 C; corners and samples | -0.096 | -0.059 | +0.101 | % | extracted |
+| Drift after trim, -40 to 85 C against 27 C | 1.2 V; corners and samples | 0.051 | 0.100 | 0.259 | % | extracted |
+| Untrimmed frequency, nominal codes | 1.2 V, 27 C; slow, tt, fast | 24791 | 32587 | 44978 | Hz | extracted |
 | Supply sensitivity | 1.08 to 1.32 V at each corner's temperature | 0.112 | 0.112 | 0.316 | %/V | extracted |
-| Frequency shift under supply ripple | 50 mVpp, 1 MHz square through 10 ohm | -0.018 | -0.013 | +0.001 | % | extracted |
-| Worst period deviation under that ripple | as above | 0.050 | 0.050 | 0.059 | % | extracted |
-| Supply current, running | each corner's supply and temperature | 2.93 | 3.86 | 5.17 | uA | extracted |
-| Supply current, EN low | 1.2 V, 27 C, typical | | 9.38 | | nA | extracted |
-| Start-up, EN rising to the first valid CLK edge | each corner | 17.9 | 22.4 | 28.2 | us | extracted |
-| CLK high time (t_r) | nominal codes, each corner | 130 | 174 | 242 | ns | extracted |
-| Comparator delay plus reset, share of the period | nominal codes, each corner | 0.88 | 1.09 | 1.74 | % | extracted |
+| Frequency shift under supply ripple | 50 mVpp, 1 MHz square through 10 ohm | -0.023 | -0.010 | -0.000 | % | extracted |
+| Worst period deviation under that ripple | as above | 0.047 | 0.047 | 0.090 | % | extracted |
+| Supply current, running | each corner's supply and temperature | 2.96 | 3.86 | 5.21 | uA | extracted |
+| Supply current, EN low | 1.2 V, 27 C, typical | | 9.37 | | nA | extracted |
+| Start-up, EN rising to the first valid CLK edge | each corner | 17.8 | 22.4 | 28.2 | us | extracted |
+| CLK high time (t_r) | nominal codes, each corner | 129 | 174 | 240 | ns | extracted |
+| Comparator delay plus reset, share of the period | nominal codes, each corner | 0.88 | 1.09 | 1.73 | % | extracted |
 | Frequency step between adjacent trim codes | every corner; the array alone also with 5 samples at 4 corners | 0.375 | 0.378 | 0.381 | % | extracted |
-| V2I loop phase margin | every TC code, each corner | 68.0 | 73.2 | 76.6 | deg | extracted |
-| Model against transistors, trimmed codes | -40 to 85 C, each corner | 0.068 | 0.068 | 0.212 | % | model against extracted |
+| V2I loop phase margin | every TC code, each corner | 65.3 | 71.7 | 75.6 | deg | extracted |
+| Model against transistors, trimmed codes | -40 to 85 C, each corner | 0.080 | 0.080 | 0.216 | % | model against extracted |
 | RAMP leakage, mean over 0, VREF/2 and VREF | worst code, each corner | 2.2 | 2.2 | 84.1 | pA | extracted |
 
 The supply current at the fast corner (1.32 V, 85 C) is above the 4.5 uA that
@@ -141,19 +149,19 @@ the check at five temperatures, which production can cut to the two trim
 temperatures. The temperature soaks take far longer than the counting.
 
 The code table of every trimmed die of the sign-off is below (CI run on
-commit 7399fd5, extracted). The model error is the magnitude of the worst of
+commit 87a54c4, extracted). The model error is the magnitude of the worst of
 the five check temperatures.
 
 | Die | Untrimmed (Hz) | Untrimmed TC (ppm/K) | TCR | TC | RANGE | FC | Readings | Error (%) | Drift (%) | Model error (%) | Settling (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | 44932.24 | -232.1 | 00 | +5 | 11 | 13 | 10 | 0.07169 | 0.4884 | 0.2117 | -1.477e-05 |
-| slow | 24783.65 | 76.26 | 00 | -6 | 00 | 9 | 10 | 0.1557 | 0.5432 | 0.1817 | -2.049e-05 |
-| tt | 32586.74 | -48.04 | 00 | -1 | 00 | 100 | 10 | -0.0596 | 0.5056 | 0.06785 | 1.037e-05 |
-| tt sample 1 | 32674.77 | -37.51 | 00 | -2 | 00 | 101 | 10 | 0.1021 | 0.5621 | 2.126 | 8.533e-06 |
-| tt sample 2 | 32402.38 | -34.07 | 00 | -2 | 00 | 98 | 10 | -0.01855 | 0.536 | 2.117 | -1.013e-05 |
-| tt sample 3 | 33129.01 | -33.51 | 00 | -2 | 00 | 106 | 10 | 0.06966 | 0.5276 | 2.143 | 1.638e-05 |
-| tt sample 4 | 31932.11 | -25.49 | 00 | -2 | 00 | 92 | 10 | 0.03924 | 0.4814 | 0.1252 | 1.149e-05 |
-| tt sample 5 | 32667.65 | -34.93 | 00 | -2 | 00 | 101 | 10 | 0.006751 | 0.5364 | 2.436 | -8.655e-06 |
+| fast | 44978.4 | -87.91 | 00 | +3 | 11 | 13 | 10 | 0.04554 | 0.2592 | 0.2157 | -3.648e-05 |
+| slow | 24791.24 | 110.5 | 00 | -4 | 00 | 9 | 10 | 0.1011 | 0.06303 | 0.1805 | -7.843e-05 |
+| tt | 32587.05 | 31.03 | 00 | -1 | 00 | 100 | 10 | -0.05862 | 0.09956 | 0.08021 | -5.196e-05 |
+| tt sample 1 | 32650.67 | 33.81 | 00 | -1 | 00 | 101 | 10 | -0.0514 | 0.05145 | 1.575 | -5.178e-05 |
+| tt sample 2 | 32079.84 | 50.37 | 00 | -1 | 00 | 94 | 10 | -0.009177 | 0.1239 | 0.9414 | 3.007e-05 |
+| tt sample 3 | 32598.7 | 34.65 | 00 | -1 | 00 | 100 | 10 | -0.09558 | 0.05582 | 0.6478 | 3.421e-05 |
+| tt sample 4 | 32102 | 43.9 | 00 | -1 | 00 | 94 | 10 | 0.03232 | 0.09505 | 0.521 | 0.0005068 |
+| tt sample 5 | 32749.98 | 28.44 | 00 | -1 | 00 | 102 | 10 | 0.01347 | 0.06333 | 2.426 | -3.481e-05 |
 
 ## Start-up, CLK and disabled state
 
@@ -161,20 +169,20 @@ With EN low, PG and the cascode bias are pulled to VDD, the bias nets of the
 OTA, the comparator and the follower to VSS, RAMP to VSS through the reset
 pair, and CLK is low. A few inner nodes behind off devices settle between the
 rails (the README lists them), and none is left floating. The supply current
-with EN low is 9.38 nA at 1.2 V, 27 C and typical (`disabled` bench,
+with EN low is 9.37 nA at 1.2 V, 27 C and typical (`disabled` bench,
 extracted). It grows with heat: the crossings of `make crossings` on commit
 47db4a8 (schematic array) read 15.8 nA at ss, 85 C and 155 nA at ff, 85 C,
 1.08 V. The TC code stays applied while disabled.
 
-After EN rises the V2I loop starts, and the first CLK edge comes 17.9 us
-(fast) to 28.2 us (slow) later. CLK is high for t_r, 130 to 242 ns, so a logic
+After EN rises the V2I loop starts, and the first CLK edge comes 17.8 us
+(fast) to 28.2 us (slow) later. CLK is high for t_r, 129 to 240 ns, so a logic
 block that counts CLK must not sample it with a slower clock. `tiltrim_trim`
 turns each pulse into an edge with a toggle flop for that reason.
 
 ![CLK from EN rising at each corner](startup.png)
 
 CLK from EN rising at each corner, nominal codes, from the `startup` bench of
-the CI run on commit 7399fd5 (extracted), drawn by `doc/curves.py`.
+the CI run on commit 87a54c4 (extracted), drawn by `doc/curves.py`.
 
 ## Curves
 
@@ -182,7 +190,7 @@ the CI run on commit 7399fd5 (extracted), drawn by `doc/curves.py`.
 
 Frequency after trim against its 27 C value at the five check temperatures,
 for each corner (dotted: the five samples at typical), from the trim bench of
-the CI run on commit 7399fd5 (extracted), drawn by `doc/curves.py`.
+the CI run on commit 87a54c4 (extracted), drawn by `doc/curves.py`.
 
 ![Frequency against supply](supply.png)
 
@@ -194,20 +202,21 @@ The drawn core above is from `layout/picture.py`.
 
 ## What is not met
 
-- Drift after trim misses the 0.5 % stretch goal at typical (0.506 %) and
-  slow (0.543 %) and on four of the five samples (up to 0.562 %). It meets it
-  at fast (0.488 %). The TC2 of the rsil and rhigh string bows the curve at
-  both ends, and a linear TC code cannot remove that. The 1 % limit is met
-  everywhere.
 - The RAMP leakage budget of 118 pA holds at every corner without mismatch
   (84.1 pA at fast). With mismatch the RAMP follower's offset (sigma 5.4 mV)
   lets the reset pair leak more: 20 samples of the array alone at the fast
   corner gave a mean of 223 pA and a worst of 628 pA (block runs outside CI).
 - At the mismatch samples the block runs draw their own statistical values,
-  so the fitted model describes a different die and is 2.0 to 2.4 % off on
-  four of five samples. The trim is not affected, because the SAR runs on
+  so the fitted model describes a different die and is 0.48 to 2.4 % off on
+  the five samples. The trim is not affected, because the SAR runs on
   the model anchored to the die's own reading and the final code is checked
   on the die. Model agreement is held at the three corners.
 - The supply current at the fast corner and the disabled current at the hot
   crossings are above the typical figures, which the specification gives at
   the typical corner only.
+- Only the V2I loop's stability is shown. The OTA's two gain-boost loops and
+  the RAMP follower print no phase margin yet.
+- The macro has no drawn top cell, pins on its edge or LEF. The five blocks
+  are drawn and signed off one by one, and the wiring between them is an
+  estimate.
+- No antenna rule is checked on the drawn blocks.

@@ -318,7 +318,9 @@ series part. The fixed string was shortened to keep R at 200 kohm. The
 model's block runs give the frequency a TC2 of +0.018, +0.008 and
 +0.099 ppm/K^2 at tt, slow and fast (schematic). The first trim at typical
 on the schematic drifted 0.090 % (`signoff sim signoff/tiltrim.toml trim
---corner tt --schematic` on commit 48d5ace).
+--corner tt --schematic` on commit 48d5ace), and on the extracted core the
+drift is 0.100, 0.063 and 0.259 % at tt, slow and fast and at most 0.124 %
+over the five samples (CI run on commit 87a54c4).
 
 ## Icarus ahead of ngspice in the co-simulation
 
@@ -355,7 +357,7 @@ mismatched die. Two attempts are recorded, both from block runs of the
 
 An offset auto-zero, or larger devices with more bias current to hold the
 margin, is not built. The row `ramp_leakage` holds the budget at every
-corner without mismatch (84.1 pA at fast, CI run on commit 7399fd5).
+corner without mismatch (84.1 pA at fast, CI run on commit 87a54c4).
 
 ## False operating point in the model's block runs
 
