@@ -47,7 +47,7 @@ NOTE_SECTION_RSIL = ("the two legs conduct equal shares, and the squares of thei
 NOTE_SECTION_RHIGH = "8 segments, about as much as the rsil leg"
 NOTE_RHIGH_SEGMENT = "2 um wide to keep the 80 ohm heads small, length sets 200 kohm at typical"
 NOTE_RSIL_UNIT = ("minimum width because rsil squares set the area, "
-                  "38 units put TC1 at -47 ppm/K for TCR 00, TC 0")
+                  "38 units put TC1 at -43 ppm/K for TCR 00, TC 0")
 NOTE_RHIGH_UNIT = "1.1 kohm unit, 0.74 square plus two heads"
 NOTE_NMOS_SWITCH = ("57 ohm at ss, 85 C, 1.08 V with bcs passives and 78 mV on its source, the worst "
                     "crossing, limit 60. The lower pairs see less but keep the same 18 um")
