@@ -32,63 +32,46 @@ Vifb ifb 0 0.35
 
 .control
 set num_threads=1
-op
-* stop on a false operating point of the loop
-* A working loop holds NR a few mV below VREF, and PG and the booster
-* outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
-let nr_mv = 1000*(v(top) - v(vref))
-let pg_now = v(pg)
-let g5_now = v(xota.g5)
-let g6_now = v(xota.g6)
-let rail = v(vdd) - 0.3
-if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
-  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
-  quit 1
-end
-let inr = i(Vnr)
-let iramp = i(Vramp)
-let err = 100*(inr/(8*iramp) - 1)
-let ir = 1e6*inr
-let ic = 1e9*iramp
-let idd = -1e6*i(Vsup)
-let pg = v(pg)
-echo "ratio_err_pct = $&err"
-echo "ir_ua = $&ir"
-echo "iramp_na = $&ic"
-echo "idd_ua = $&idd"
-echo "pg_v = $&pg"
 
-* ramp current at both ends of its swing
-alter Vramp dc = 0
-op
-* loop check
-let nr_mv = 1000*(v(top) - v(vref))
-let pg_now = v(pg)
-let g5_now = v(xota.g5)
-let g6_now = v(xota.g6)
-let rail = v(vdd) - 0.3
-if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
-  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
-  quit 1
+* the ramp mid swing, then at both ends of its swing
+foreach level 0.15 0 0.35
+  alter Vramp dc = $level
+  op
+
+  * stop on a false operating point of the loop
+  * A working loop holds NR a few mV below VREF, and PG and the booster
+  * outputs g5 and g6 at least 60 mV inside these bounds, at every corner.
+  let nr_mv = 1000*(v(top) - v(vref))
+  let pg_now = v(pg)
+  let g5_now = v(xota.g5)
+  let g6_now = v(xota.g6)
+  let rail = v(vdd) - 0.3
+  if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
+    echo "Error: false operating point of the V2I loop at RAMP $level V, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
+    quit 1
+  end
+
+  let ic = 1e9*i(Vramp)
+  if $level = 0.15
+    let inr = i(Vnr)
+    let err = 100*(inr/(8*i(Vramp)) - 1)
+    let ir = 1e6*inr
+    let idd = -1e6*i(Vsup)
+    echo "ratio_err_pct = $&err"
+    echo "ir_ua = $&ir"
+    echo "iramp_na = $&ic"
+    echo "idd_ua = $&idd"
+    echo "pg_v = $&pg_now"
+  end
+  if $level = 0
+    echo "iramp_0v_na = $&ic"
+    set izero = $&ic
+  end
+  if $level = 0.35
+    echo "iramp_350mv_na = $&ic"
+    let droop = 100*(ic/$izero - 1)
+    echo "iramp_droop_pct = $&droop"
+  end
 end
-let i0 = 1e9*i(Vramp)
-echo "iramp_0v_na = $&i0"
-set izero = $&i0
-alter Vramp dc = 0.35
-op
-* loop check
-let nr_mv = 1000*(v(top) - v(vref))
-let pg_now = v(pg)
-let g5_now = v(xota.g5)
-let g6_now = v(xota.g6)
-let rail = v(vdd) - 0.3
-if abs(nr_mv) > 10 | pg_now < 0.25 | pg_now > rail | g5_now < 0.1 | g5_now > rail | g6_now < 0.1 | g6_now > rail
-  echo "Error: false operating point of the V2I loop, NR $&nr_mv mV from VREF, PG $&pg_now V, g5 $&g5_now V, g6 $&g6_now V"
-  quit 1
-end
-let i350 = 1e9*i(Vramp)
-echo "iramp_350mv_na = $&i350"
-let droop = 100*(i350/$izero - 1)
-echo "iramp_droop_pct = $&droop"
 .endc
 .end
