@@ -336,8 +336,8 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
      - minor
      - Readings at reltol 1e-3 that end at their last edge, the trim's
        readings of one step side by side, and the drawn blocks'
-       configurations beside the oscillator's in CI. CI took 2897 s and 323
-       minutes of CPU on commit 87a54c4, against 3460 s and 386 minutes,
+       configurations beside the oscillator's in CI. CI took 2680 s and 296
+       minutes of CPU on commit f6e37f8, against 3460 s and 386 minutes,
        and still misses 30 minutes.
      - The CPU table and wall time that ``.ci/run`` prints;
        ``signoff/pending`` while the aim is missed.

@@ -438,43 +438,46 @@ simulation by bench (through the ngspice shim in `.ci/cpu`).
 The drawn blocks' five configurations run beside the oscillator's, each
 with a log of its own that `.ci/run` prints when the oscillator's ends.
 
-On 8 cores the whole of `.ci/run` on commit 87a54c4 took 2897 s of wall
-time and 323 minutes of CPU time in a clean clone with an empty HOME, of
-which 18872 s were ngspice runs. It ended with SIGNOFF PASS on all six
-configurations and exit 0. This still misses the 30 minutes that CI aims
-at, and stands in `signoff/pending`. The run before, on commit 7399fd5, took
+On 8 cores the whole of `.ci/run` on commit f6e37f8 took 2680 s of wall
+time and 296 minutes of CPU time in a clean clone with an empty HOME, of
+which 17246 s were ngspice runs. It ended with SIGNOFF PASS on all six
+configurations and exit 0, with every figure equal to those of the run on
+commit 87a54c4 above (2897 s and 323 minutes on a busier machine). This
+still misses the 30 minutes that CI aims at, and stands in
+`signoff/pending`. The run on commit 7399fd5, before the changes below, took
 3460 s and 386 minutes.
 
 | Bench | Runs | CPU (s) | CPU on commit 7399fd5 (s) |
 |---|---|---|---|
-| trim (block runs of the model and readings, 8 dies) | 236 | 9364 | 14573 |
-| ripple | 10 | 3212 | 3220 |
-| mirror | 5 | 1433 | 285 |
-| supply | 14 | 1041 | 1573 |
-| planted faults | 9 | 836 | 734 |
-| osc | 3 | 606 | 499 |
-| startup | 3 | 542 | 442 |
-| comparator | 5 | 405 | 414 |
-| rampleak | 3 | 377 | 316 |
-| comparator (block) | 4 | 336 | 273 |
-| ota | 3 | 205 | 140 |
-| v2i | 3 | 197 | 100 |
-| caparray (block, with its fault) | 40 | 123 | 102 |
-| rnet_switch (block) | 4 | 87 | 33 |
-| disabled | 1 | 54 | 21 |
-| caparray | 3 | 41 | 33 |
-| mirror_ratio (block) | 20 | 12 | 9 |
+| trim (block runs of the model and readings, 8 dies) | 236 | 8638 | 14573 |
+| ripple | 10 | 2889 | 3220 |
+| mirror | 5 | 1395 | 285 |
+| planted faults | 9 | 902 | 734 |
+| supply | 14 | 837 | 1573 |
+| osc | 3 | 498 | 499 |
+| startup | 3 | 441 | 442 |
+| rampleak | 3 | 367 | 316 |
+| comparator | 5 | 365 | 414 |
+| comparator (block) | 4 | 286 | 273 |
+| ota | 3 | 193 | 140 |
+| v2i | 3 | 158 | 100 |
+| caparray (block, with its fault) | 40 | 106 | 102 |
+| rnet_switch (block) | 4 | 79 | 33 |
+| disabled | 1 | 47 | 21 |
+| caparray | 3 | 31 | 33 |
+| mirror_ratio (block) | 20 | 11 | 9 |
 | ota_gain (block) | 4 | 2 | 2 |
 
 The period readings of the `trim` and `supply` benches now run at reltol
 1e-3 and end at the last edge that they measure, which took the trim bench
-from 14573 to 9364 s and the supply bench from 1573 to 1041 s. The ripple
-bench keeps 1e-4 for its 40 ppm shift and costs the same. The trim reads the
-transients of one step side by side, so a die takes four rounds of readings
-after its block runs, and the trim bench ended about 25 minutes into the
-run. Most of the other benches take 10 to 150 % more than before, because
-the redrawn network has 244 devices against 187 and 2215 fF of wiring
-against 1437 fF. The `mirror` bench rose most: on three of its five samples
-the first operating point needed source stepping on the extracted network
-(4.7, 7.6 and 10.3 minutes against 0.7 for the other two). The logic bench (36 dies in Icarus, about a minute)
-and the flow (about two minutes on two cores) run beside the simulations.
+from 14573 to 8638 s and the supply bench from 1573 to 837 s. The ripple
+bench keeps 1e-4 for its 40 ppm shift. The trim reads the transients of one
+step side by side, so a die takes four rounds of readings after its block
+runs. The oscillator transients of the `osc` and `startup` decks cost what
+they did, but the benches that solve the string in DC or AC (`ota`, `v2i`,
+`disabled`, `rnet_switch`) take 1.4 to 2.4 times as long, because the
+redrawn network has 244 devices against 187 and 2215 fF of wiring against
+1437 fF. The `mirror` bench rose most: on three of its five samples the
+first operating point needed source stepping on the extracted network.
+The logic bench (36 dies in Icarus, about a minute) and the flow (about two
+minutes on two cores) run beside the simulations.
