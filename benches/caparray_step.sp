@@ -1,4 +1,4 @@
-tiltrim_caparray trim step: capacitance per bit and the largest step between adjacent codes
+tiltrim_caparray trim step: capacitance of whole codes and the steps between adjacent ones
 
 * IFB is an ideal source with 100 Mohm in parallel, standing in for the mirror output.
 .param ifb=50n
@@ -42,53 +42,65 @@ XAC VDD 0 bith rampac bitl ifba range0 range1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tiltri
 .control
 set num_threads=1
 set vdds = "$&vddc"
-
-* one small-signal point per bit at 10 kHz, inside the follower's bandwidth
 set twopi = 6.283185307
 save vac#branch
-ac lin 1 10k 10k
-let cx = imag(i(vac)) / ($twopi * 1e4)
-set cbase = "$&cx"
-foreach bit 0 1 2 3 4 5 6
- alter vf{$bit} dc = $vdds
+
+* One small-signal point at 10 kHz per whole code, inside the follower's
+* bandwidth. Plates couple to one another, so a code is never built from
+* single bits. The codes are the bottom of RANGE 00, where a step is largest,
+* with the first carry of every bit, and the window ends at each gap.
+* Code 128 + FC is RANGE 01, and 384 + FC is RANGE 11.
+foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 384
+ let word = $code
+ foreach bit 0 1 2 3 4 5 6
+  let level = floor(word / 2^$bit) % 2 * $vdds
+  alter vf{$bit} dc = $&level
+ end
+ foreach bit 0 1
+  let level = floor(word / 2^($bit + 7)) % 2 * $vdds
+  alter vr{$bit} dc = $&level
+ end
  ac lin 1 10k 10k
- let cx = imag(i(vac)) / ($twopi * 1e4) - $cbase
- set cf{$bit} = "$&cx"
- let cff = cx * 1e15
- echo "c_fc{$bit}_ff = $&cff"
- alter vf{$bit} dc = 0
+ let cx = imag(i(vac)) / ($twopi * 1e4)
+ set c{$code} = "$&cx"
+ destroy all
 end
-foreach bit 0 1
- alter vr{$bit} dc = $vdds
- ac lin 1 10k 10k
- let cx = imag(i(vac)) / ($twopi * 1e4) - $cbase
- set cr{$bit} = "$&cx"
- let cpf = cx * 1e12
- echo "c_range{$bit}_pf = $&cpf"
- alter vr{$bit} dc = 0
-end
-let cpf = $cbase * 1e12
+let cpf = $c0 * 1e12
 echo "c_base_pf = $&cpf"
 
-* steps between adjacent codes in each window, and the gaps between windows
-let fc = vector(128)
-let cw = $cbase + $cf0 * (fc % 2)
-let cw = cw + $cf1 * (floor(fc / 2) % 2) + $cf2 * (floor(fc / 4) % 2)
-let cw = cw + $cf3 * (floor(fc / 8) % 2) + $cf4 * (floor(fc / 16) % 2)
-let cw = cw + $cf5 * (floor(fc / 32) % 2) + $cf6 * (floor(fc / 64) % 2)
-let step = abs(cw[1,127] - cw[0,126]) / cw[0,126] * 100
-let worst = vecmax(step)
-let g1 = (cw[0] + $cr0 - cw[127]) / cw[127] * 100
-let g2 = (cw[0] + $cr0 + $cr1 - cw[127] - $cr0) / (cw[127] + $cr0) * 100
-let cw = cw + $cr0
-let step = abs(cw[1,127] - cw[0,126]) / cw[0,126] * 100
-let worst = max(worst, vecmax(step))
-let cw = cw + $cr1
-let step = abs(cw[1,127] - cw[0,126]) / cw[0,126] * 100
-let worst = max(worst, vecmax(step))
-let worst = max(worst, max(g1, g2))
+* steps between adjacent codes, and the gaps between windows
+let step = vector(8)
+let step[0] = abs($c1 - $c0) / $c0 * 100
+let step[1] = abs($c2 - $c1) / $c1 * 100
+let step[2] = abs($c3 - $c2) / $c2 * 100
+let step[3] = abs($c4 - $c3) / $c3 * 100
+let step[4] = abs($c8 - $c7) / $c7 * 100
+let step[5] = abs($c16 - $c15) / $c15 * 100
+let step[6] = abs($c32 - $c31) / $c31 * 100
+let step[7] = abs($c64 - $c63) / $c63 * 100
+let s01 = step[0]
+let s12 = step[1]
+let s23 = step[2]
+let s34 = step[3]
+let s78 = step[4]
+let s1516 = step[5]
+let s3132 = step[6]
+let s6364 = step[7]
+echo "step_0_1_pct = $&s01"
+echo "step_1_2_pct = $&s12"
+echo "step_2_3_pct = $&s23"
+echo "step_3_4_pct = $&s34"
+echo "step_7_8_pct = $&s78"
+echo "step_15_16_pct = $&s1516"
+echo "step_31_32_pct = $&s3132"
+echo "step_63_64_pct = $&s6364"
+let g1 = ($c128 - $c127) / $c127 * 100
+let g2 = ($c384 - $c255) / $c255 * 100
 echo "gap_01_pct = $&g1"
 echo "gap_11_pct = $&g2"
+
+* An overlap of two windows is no step.
+let worst = max(vecmax(step), max(g1, g2))
 echo "step_pct = $&worst"
 .endc
 .end
