@@ -10,7 +10,7 @@ BASE_PLATES = 2
 FIRST_TILED_BIT = 2
 
 # plate sides, cmim squares
-BASE_PLATE = "66.57u"
+BASE_PLATE = "66.5u"
 RANGE_PLATE = "62.32u"
 FINE_PLATES = ["5.72u", "8.11u"]
 TILE = "11.49u"

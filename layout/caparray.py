@@ -49,6 +49,18 @@ SECTIONS = [switch(name) for name in FINE_SWITCHES] + GUARD + [RESET] + [switch(
 # PMOS in wells of their own, at the right end of the PMOS row
 ISLANDS = ["XGUARD/XMS3", "XGUARD/XMS4", "XGUARD/XMS6"]
 
+# MID ties a plate to RAMP while its bit is off, so every femtofarad on it
+# loads RAMP in the off state alone and breaks the binary weights at the
+# carries. It stays on Metal1 under its three devices and never enters the
+# channel, where it coupled to FC and to TIEON.
+LOCAL = "/MID"
+STRAP_GAP = 0.21    # Metal1 space from the strap to the strips it passes under
+
+# followers of RAMP from the far side of the channel, then a VSS shield and
+# RAMP. TIE and G settle for microseconds after every reset, so a coupling of
+# either into RAMP adds charge to the start of each ramp.
+FOLLOWERS = ["TIE", "G", "VSS", "RAMP"]
+
 # Fine plates by row, the row next to the strip first, and by column; D is a
 # dummy with both plates on RAMP. Each inner column holds one bit, so its
 # plate line runs along its own tiles and beside no other bit's line, and bits
@@ -170,7 +182,7 @@ class Row:
         # body on the left strip, so it drops straight to the tie
         left, right = (source, drain) if drain != body else (drain, source)
         nets = {xs: left, xd: right}
-        pinned = {x for x, n in nets.items() if n != body or island}
+        pinned = {x for x, n in nets.items() if (n != body or island) and not n.endswith(LOCAL)}
 
         # A plate strip keeps an empty column on each side: the other strip's
         # pin moves one column out and the gate goes one column further.
@@ -249,9 +261,12 @@ class Strip:
             plate_tracks = [plate_tracks[1]] + plate_tracks[2:] + [plate_tracks[0]]
         other_tracks = kit.pack(others, PITCH + 0.1, least=0.5)
         pnets = {n for n, _, _ in self.prow.pins}
-        followers = {"RAMP", "G", "TIE"}
-        other_tracks.sort(key=lambda t: (any(n in followers for n, _, _ in t),
-                                         sum(n in pnets for n, _, _ in t) / len(t)))
+
+        def order(track):
+            follower = [FOLLOWERS.index(n) for n, _, _ in track if n in FOLLOWERS]
+            return (bool(follower), follower, sum(n in pnets for n, _, _ in track) / len(track))
+
+        other_tracks.sort(key=order)
         self.tracks = {}
         self.spans = []
         y = GATE_Y + EDGE_N
@@ -298,6 +313,24 @@ class Strip:
                 a, b = d["jog"]
                 if a != b:
                     self.box(row, METAL[1], a, PIN_Y - 0.13, b, PIN_Y + 0.13)
+
+        # local nets on Metal1 under the NMOS row
+        local = {}
+        for d in nrow.placed:
+            for x0, x1, ybottom, net in d["strips"]:
+                if net.endswith(LOCAL):
+                    local.setdefault(net, []).append((x0, x1, ybottom))
+        for net, strips in local.items():
+            lo, hi = min(s[0] for s in strips), max(s[1] for s in strips)
+            passed = [s for d in nrow.placed for s in d["strips"] if s[0] < hi and s[1] > lo]
+            if any(s[3] == d["body"] for d in nrow.placed for s in d["strips"] if s[0] < hi and s[1] > lo):
+                raise ValueError("%s would pass under a body strip" % net)
+            y = math.floor((min(s[2] for s in passed) - STRAP_GAP - 0.08) / 0.005) * 0.005
+            if y - 0.08 < nrow.rail + 0.36 + STRAP_GAP:
+                raise ValueError("%s has no room above the substrate tie" % net)
+            for x0, x1, ybottom in strips:
+                self.box(nrow, METAL[1], x0, y - 0.08, x1, ybottom)
+            self.box(nrow, METAL[1], lo, y - 0.08, hi, y + 0.08)
 
         # substrate tie under the NMOS row
         self.vss = self.tie(nrow, "p", xleft, xright)
@@ -549,10 +582,9 @@ def draw():
     rz_columns = (rz_x + 1.0, rz_x + 2.0)
     vss_x = max(strip.nrow.right, rz_columns[1]) + 1.0
     extra = [(zero, zero_x), (drive, drive_x), (rz_a, rz_columns[0]), (rz_b, rz_columns[1]), ("RAMP", 1.0)]
+    # VSS runs beside RAMP from just past RAMP's drop to the column at vss_x
+    extra += [("VSS", 1.6), ("VSS", vss_x)]
     strip.route(extra)
-    if "VSS" in strip.tracks:
-        extra.append(("VSS", vss_x))
-        strip.route(extra)
     if "VDD" in strip.tracks:
         raise ValueError("VDD is on the channel")
     xright = max(right, vss_x + 1.0)
