@@ -284,6 +284,8 @@ rows below keep the numbers of that reading, so they repeat numbers of the
 table above. Its cases 20 to 24 (the OTA's antenna ratio, matching details
 of the drawn blocks, the stability of every loop, the top cell and the
 follower's offset) are not built yet and stand in ``signoff/pending``.
+Case 30 comes from a later reading of start-up with EN raised before VDD or
+VREF had settled.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +365,9 @@ follower's offset) are not built yet and stand in ``signoff/pending``.
      - ``tests/test_fit.py``; ``tests/test_trim.py``; ``make
        trim-crossing`` (TCR 00, TC -3 and 0.239 % of drift on commit
        74eba89, extracted).
+   * - 30
+     - No document says that EN must rise after VDD and VREF. A late VREF
+       stops CLK after one pulse.
+     - minor
+     - The ports tables and the start-up row and section state the order.
+     - ``doc/datasheet.md``, ``README.md``.

@@ -325,7 +325,7 @@ committed.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog input | 0.3 V reference, driven through 10 kohm in the benches |
-| EN | input | enable, active high |
+| EN | input | enable, active high. EN must rise after VDD and VREF are within their operating conditions. |
 | TCR[1:0] | input | coarse TC window: 00 centre, 01 one window towards rsil, 10 one window towards rhigh, 11 as 00 |
 | TC[3:0] | input | fine TC code, two's complement, -8 to +7 |
 | RANGE[1:0] | input | each bit adds one 5.8 pF range capacitor |

@@ -46,7 +46,7 @@ over the corners and samples, and the drift after trim falls from about
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog input | 0.3 V reference; the benches drive it through 10 kohm, and the macro holds 2 pF on it |
-| EN | input | enable, active high |
+| EN | input | enable, active high. EN must rise after VDD and VREF are within their operating conditions. |
 | TCR[1:0] | input | coarse TC window: 00 centre, 01 one window of 14 units towards rsil, 10 one window towards rhigh, 11 as 00 |
 | TC[3:0] | input | fine TC code, two's complement, -8 to +7 |
 | RANGE[1:0] | input | each bit adds one 5.8 pF range capacitor; the trim uses 00, 01 and 11 |
@@ -98,7 +98,7 @@ samples at typical. Typ is the typical corner. The trim rows are read at
 | Worst period deviation under that ripple | as above | 0.047 | 0.047 | 0.090 | % | extracted |
 | Supply current, running | each corner's supply and temperature | 2.96 | 3.86 | 5.21 | uA | extracted |
 | Supply current, EN low | 1.2 V, 27 C, typical | | 9.37 | | nA | extracted |
-| Start-up, EN rising to the first valid CLK edge | each corner | 17.8 | 22.4 | 28.2 | us | extracted |
+| Start-up, EN rising to the first valid CLK edge | each corner, EN rising after VDD and VREF have settled | 17.8 | 22.4 | 28.2 | us | extracted |
 | CLK high time (t_r) | nominal codes, each corner | 129 | 174 | 240 | ns | extracted |
 | Comparator delay plus reset, share of the period | nominal codes, each corner | 0.88 | 1.09 | 1.73 | % | extracted |
 | Frequency step between adjacent trim codes | every corner; the array alone also with 5 samples at 4 corners | 0.375 | 0.378 | 0.381 | % | extracted |
@@ -178,6 +178,11 @@ After EN rises the V2I loop starts, and the first CLK edge comes 17.8 us
 (fast) to 28.2 us (slow) later. CLK is high for t_r, 129 to 240 ns, so a logic
 block that counts CLK must not sample it with a slower clock. `tiltrim_trim`
 turns each pulse into an edge with a toggle flop for that reason.
+
+The start-up figures hold for EN rising after VDD and VREF have settled. If
+VREF is absent when EN rises, CLK stops after one pulse and stays low until
+EN is taken low and high again. With EN tied to VDD, the first edge after a
+supply ramp comes well after these figures.
 
 ![CLK from EN rising at each corner](startup.png)
 
