@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/tiltrim.toml
 CORNER ?= tt
 
-.PHONY: all venv test layout rules picture sim plots tables sizes netlists trim crossings steady trim-split dies leak-paths sar-cosim signoff clean
+.PHONY: all venv test layout rules picture sim plots tables sizes netlists trim carry crossings steady trim-split dies leak-paths sar-cosim signoff clean
 
 all: test
 
@@ -54,6 +54,10 @@ netlists:
 
 trim: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# the oscillator's period across FC's carries 31 to 32 and 63 to 64
+carry: venv layout
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) carry --corner $(CORNER)
 
 # each block's shortest bench at the corners beyond the three of the sign-off
 # The benches run side by side, each over the corners in turn, because two

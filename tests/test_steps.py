@@ -128,3 +128,16 @@ def test_every_pair_is_in_one_run():
     for first, second in steps.pairs():
         assert any(first in run and second in run for run in codes)
     assert ((0, 63), (0, 64)) in steps.pairs() and ((0, 3), (0, 4)) in steps.pairs()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_carry_in_both_orders(order):
+    found = {((0, 63), (0, 64)): 0.34 * order, ((3, 31), (3, 32)): -0.21, ((0, 2), (0, 3)): 0.39,
+             ((0, 127), (1, 0)): 0.5}
+    assert steps.largest_carry(found) == pytest.approx(0.34)
+    assert steps.largest_carry(dict(reversed(list(found.items())))) == pytest.approx(0.34)
+
+
+def test_no_carry_fails():
+    with pytest.raises(steps.StepError):
+        steps.largest_carry({((0, 2), (0, 3)): 0.39})

@@ -58,8 +58,9 @@ def schedule(codes):
     """Ramps of one run: every code once, after a ramp of its own when a bit turns off on the way in.
 
     A bit turning off connects its plate to RAMP through the tie switches,
-    whose gate line TIE takes longer than a ramp to recover, so that ramp is
-    not read. A code whose bits only turn on is read on its first ramp.
+    whose gates pull TIE down as they charge, and TIE recovers during the
+    next ramp, which reads about 0.06 % short at FC 63 to 64, so that ramp
+    is not read. A code whose bits only turn on is read on its first ramp.
     """
     ramps = []
     for index, code in enumerate(codes):
@@ -145,14 +146,12 @@ def pwl(points):
 
 
 def ramp_deck(ramps, estimated, temp, vdd):
-    """A transient that ramps once per entry of ramps; returns its body, stop time and reset starts."""
+    """A transient that ramps once per entry of ramps; returns its body and stop time."""
     rst_in = [(0.0, vdd)]
     bits = {name: [(0.0, 0.0)] for name in
             [f"fc{bit}" for bit in range(FINE_BITS)] + [f"range{bit}" for bit in range(RANGE_BITS)]}
-    starts = []
     time = FIRST_RESET
     for ramp in ramps:
-        starts.append(time)
         rst_in += [(time, vdd), (time + 1e-9, 0.0)]
         change = time + CHANGE
         for bit in range(FINE_BITS):
@@ -164,7 +163,6 @@ def ramp_deck(ramps, estimated, temp, vdd):
         time += RESET
         rst_in += [(time, 0.0), (time + 1e-9, vdd)]
         time += capacitance(estimated, ramp.code) * TOP / RAMP_CURRENT
-    starts.append(time)
     rst_in += [(time, vdd), (time + 1e-9, 0.0)]
     stop = time + RESET / 2
 
@@ -183,12 +181,12 @@ def ramp_deck(ramps, estimated, temp, vdd):
         body += [f"V{name.upper()} {name}_src 0 {pwl(points)}", f"R{name.upper()} {name}_src {name} 1k"]
     body += ["XCAP vdd 0 en ramp rst ifb range0 range1 " + " ".join(f"fc{bit}" for bit in range(FINE_BITS))
              + " tiltrim_caparray", ".ic v(ramp)=0"]
-    return "\n".join(body), stop, np.array(starts)
+    return "\n".join(body), stop
 
 
 def transient(name, ramps, estimated, temp, vdd):
-    body, stop, _ = ramp_deck(ramps, estimated, temp, vdd)
-    # ngspice's own trtol moved no step by more than 3e-4 % against trtol 1, at 0.6 of the CPU time
+    body, stop = ramp_deck(ramps, estimated, temp, vdd)
+    # ngspice's default trtol moved no step by more than 3e-4 % against trtol 1, in 0.6 of the CPU time
     tried = [(sim.PERIOD_RELTOL, "klu")] + sim.attempts(sim.RELTOL)
     for attempt, (tolerance, solver) in enumerate(tried):
         label = name if attempt == 0 else f"{name}_retry{attempt}"
@@ -201,7 +199,6 @@ def transient(name, ramps, estimated, temp, vdd):
                 raise
             continue
         return raw.read(sim.folder() / f"{label}.raw")
-    raise sim.SimulationError(f"{name}: no solver setting finished")
 
 
 # measurement
@@ -258,6 +255,15 @@ def largest(found):
     inside = [abs(step) for (first, second), step in found.items() if first[0] == second[0]]
     gaps = [step for (first, second), step in found.items() if first[0] != second[0]]
     return max(inside + gaps)
+
+
+def largest_carry(found):
+    """The largest step in % across a carry of FC, from an odd FC to the next, in any window."""
+    carries = [abs(step) for (first, second), step in found.items()
+               if first[0] == second[0] and first[1] % 2 == 1]
+    if not carries:
+        raise StepError("no step across a carry was read")
+    return max(carries)
 
 
 def name_of(code):
@@ -320,12 +326,15 @@ def main():
         worst = max(window, key=window.get)
         print(f"step_{range_code:02b}_pct = {window[worst]:.5g}")
         print(f"step_{range_code:02b}_worst_fc = {worst[0][1]}")
+    for first, second in (((0, 31), (0, 32)), ((0, 63), (0, 64)), ((1, 63), (1, 64)), ((3, 63), (3, 64))):
+        print(f"step_{name_of(first)}_{second[1]}_pct = {abs(found[(first, second)]):.5g}")
     for first, second in (((0, 127), (1, 0)), ((1, 127), (3, 0))):
         print(f"gap_{name_of(first)}_{name_of(second)}_pct = {found[(first, second)]:.5g}")
     for code in ((0, 0), (0, 63), (0, 64), (0, 127), (1, 0), (3, 0), (3, 127)):
         times = [read[code] for read in found_readings if code in read]
         print(f"ramp_{name_of(code)}_us = {1e6 * times[0]:.7g}")
     print(f"step_pct = {largest(found):.5g}")
+    print(f"carry_pct = {largest_carry(found):.5g}")
     print(f"settle_pct = {clock.worst(settle):.4g}")
     print(f"reset_residual_mv = {1e3 * clock.worst(residuals):.4g}")
 
